@@ -1,0 +1,108 @@
+busnel ccii block bench: the ota and inverters as a ccii+, x loaded by half of r_g
+
+vdd_source vdd 0 dc {vdd}
+vss_source vss 0 dc {vss}
+ibias vdd iref dc 20n
+rref vdd iref 1g
+cref vdd iref 1p
+vcm cmsrc 0 dc 0
+rcm cmsrc cm 125k
+xbias iref cm vbn vbnc vbp vbpc vbg vdd vss busnel_bias
+
+* ccii+ under test: y driven, x into half of r_g, z held at the divider level
+vy y 0 dc 0 ac 1
+xota x y g vbp vbnc vbpc vbg vdd vss busnel_ota
+xccii g x z vbp vdd vss busnel_ccii
+xrg x xl vss rhigh w=0.5u l=77u
+vxl xl 0 dc 0
+rzs z zs 1
+vz zs 0 dc 41m
+ixinject 0 x dc 0 ac 0
+izinject 0 z dc 0 ac 0
+
+* open-loop copy for the x node capacitance, gate held, miller capacitor included
+xota2 x2 0 g2 vbp vbnc vbpc vbg vdd vss busnel_ota
+xccii2 g2 x2 z2 vbp vdd vss busnel_ccii
+vg2 g2 0 dc 0
+rz2 z2 zs2 2.65meg
+vzs2 zs2 0 dc 41m
+vx2 x2 0 dc 0 ac 0
+
+.control
+set num_threads=1
+
+* operating point, z offset current and trip point
+op
+let izos_na = (i(vz) - i(vxl))*1e9
+let trip_mv = v(g)*1e3
+let gate = v(g)
+set gate = "$&gate"
+let offset = v(x) - v(y)
+set offset = "$&offset"
+alter vg2 dc = $gate
+echo "izos_na = $&izos_na"
+echo "trip_mv = $&trip_mv"
+
+* gate drive for about 50 na each way through the load
+alter vy dc = 12.5m
+op
+let drive_up_mv = (v(g) - $gate)*1e3
+echo "drive_up_mv = $&drive_up_mv"
+alter vy dc = -12.5m
+op
+let drive_down_mv = (v(g) - $gate)*1e3
+echo "drive_down_mv = $&drive_down_mv"
+alter vy dc = 0
+
+* alpha, beta and the inverter transconductance at 100 hz, z held
+ac lin 1 100 100
+let ix = i(vxl)
+let alpha = real(v(x))
+let beta = real(i(vz)/ix)
+let gmx_us = mag(ix/v(g))*1e6
+echo "alpha = $&alpha"
+echo "beta = $&beta"
+echo "gmx_us = $&gmx_us"
+
+* x output impedance, current into x with y held
+alter @vy[acmag] = 0
+alter @ixinject[acmag] = 1
+ac lin 1 100 100
+let rx_ohm = real(v(x)/(1 - i(vxl)))
+echo "rx_ohm = $&rx_ohm"
+
+* z output impedance, current into z through the divider's resistance
+alter @ixinject[acmag] = 0
+alter @izinject[acmag] = 1
+alter rzs 2.65meg
+ac lin 1 100 100
+let rz_mohm = real(v(z)/(1 - i(vz)))/1e6
+echo "rz_mohm = $&rz_mohm"
+
+* x node capacitance at 20 khz, loop open, miller capacitor included
+alter @izinject[acmag] = 0
+alter @vx2[acmag] = 1
+ac lin 1 20k 20k
+let cx_pf = imag(-i(vx2))/(2*3.14159265*20e3)*1e12
+if cx_pf < 0.1
+  echo "error: x capacitance $&cx_pf pF"
+  quit 1
+end
+echo "cx_pf = $&cx_pf"
+
+* common mode at +50 mV: y, the bias's cm and the far end of the load move together
+alter @vx2[acmag] = 0
+alter @ixinject[acmag] = 0
+alter @vy[acmag] = 1
+alter rzs 1
+alter vy dc = 50m
+alter vxl dc = 50m
+alter vcm dc = 50m
+op
+let dvos_cm_uv = (v(x) - v(y) - $offset)*1e6
+echo "dvos_cm_uv = $&dvos_cm_uv"
+ac lin 1 100 100
+let alpha_cm50 = real(v(x) - v(xl))
+echo "alpha_cm50 = $&alpha_cm50"
+.endc
+.end

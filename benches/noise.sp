@@ -1,0 +1,32 @@
+busnel noise bench: input-referred noise from 0.5 Hz to 150 Hz
+.include $ROOT/cells/busnel_cfoa.spice
+.include $ROOT/cells/busnel_core.spice
+.include $ROOT/cells/busnel_ia.spice
+.include $ROOT/benches/fixture.spice
+
+vdd_source vdd 0 dc {vdd}
+vss_source vss 0 dc {vss}
+vdiff drive 0 dc 0 ac 1
+ebody_p ep 0 drive 0 0.5
+ebody_n en 0 drive 0 -0.5
+xfix ep en inp inn iref outp outn vdd 0 busnel_fixture residual=0
+x1 inp inn outp outn iref 0 vdd vss busnel_ia
+
+.control
+set num_threads=1
+
+* keep the default sparse solver, klu gives wrong .noise results
+noise v(outp,outn) vdiff dec 50 0.5 150 1
+print all > noise.txt
+echo "group ccii .xccii." > noise.cfg
+echo "group ota .xota." >> noise.cfg
+let noise_uvrms = inoise_total * 1e6
+if noise_uvrms > 0
+  echo "noise_uvrms = $&noise_uvrms"
+else
+  echo "error: no input-referred noise total"
+  quit 1
+end
+.endc
+
+.end

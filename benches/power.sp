@@ -1,0 +1,31 @@
+busnel power bench: supply power at rest
+.include $ROOT/cells/busnel_cfoa.spice
+.include $ROOT/cells/busnel_core.spice
+.include $ROOT/cells/busnel_ia.spice
+.include $ROOT/benches/fixture.spice
+
+vdd_source vdd 0 dc {vdd}
+vss_source vss 0 dc {vss}
+vbody_p ep 0 dc 0
+vbody_n en 0 dc 0
+xfix ep en inp inn iref outp outn vdd 0 busnel_fixture residual=0
+x1 inp inn outp outn iref 0 vdd vss busnel_ia
+
+.control
+set num_threads=1
+
+* keep 10 ms to 20 ms only, and average with integ, which prints nothing
+tran 10u 20m 10m 100u
+let power = -v(vdd) * i(vdd_source) - v(vss) * i(vss_source)
+let last = length(time) - 1
+let average = integ(power)[last] / (time[last] - time[0])
+if average > 0
+  let power_uw = average * 1e6
+  echo "power_uw = $&power_uw"
+else
+  echo "error: no supply power at rest"
+  quit 1
+end
+.endc
+
+.end

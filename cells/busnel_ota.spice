@@ -1,0 +1,43 @@
+.subckt busnel_ota inp inn out vbp vbnc vbpc vbg vdd vss
+
+* tail
+xp0 cs vbp vdd vdd sg13_lv_pmos w=120u l=4u ng=30 $ 30 bias units, 600 na, no cascode so cs keeps its headroom at slow_cold
+
+* main pair, bulk driven, gates on the replica voltage
+xp3 d3 vbg cs inn sg13_lv_pmos w=50u l=10u ng=5 $ 200 na at the replica density, 500 um2 for flicker noise and offset
+xp4 d4 vbg cs inp sg13_lv_pmos w=50u l=10u ng=5 $ same as xp3, shares the inp well with xp2
+
+* sense pair
+xp1 d1 vbg cs inn sg13_lv_pmos w=25u l=10u ng=5 $ half the main current, same density
+xp2 d2 vbg cs inp sg13_lv_pmos w=25u l=10u ng=5 $ same as xp1
+
+* sense diodes and cross-coupled sinks
+xn1 d1 d1 vss vss sg13_lv_nmos w=10u l=10u $ 100 na diode
+xn2 d2 d2 vss vss sg13_lv_nmos w=10u l=10u $ same as xn1
+xn7 d4 d1 vss vss sg13_lv_nmos w=8u l=10u $ 0.8 of the sense current, takes 80 na from xn4 at rest
+xn8 d3 d2 vss vss sg13_lv_nmos w=8u l=10u $ same as xn7 on the other side
+
+* main diodes
+xn3 d3 d3 vss vss sg13_lv_nmos w=20u l=10u ng=2 $ 120 na left after the sink, 200 um2 for offset, pole well above the loop crossover
+xn4 d4 d4 vss vss sg13_lv_nmos w=20u l=10u ng=2 $ same as xn3
+
+* output mirrors, wide-swing cascodes
+xn5 n5 d3 vss vss sg13_lv_nmos w=20u l=10u ng=2 $ 1:1 copy of xn3
+xn5c a vbnc n5 vss sg13_lv_nmos w=12u l=2u ng=6 $ six cascode units for 120 na
+xn6 n6 d4 vss vss sg13_lv_nmos w=20u l=10u ng=2 $ 1:1 copy of xn4
+xn6c out vbnc n6 vss sg13_lv_nmos w=12u l=2u ng=6 $ six cascode units
+xp6 p6 a vdd vdd sg13_lv_pmos w=48u l=10u ng=8 $ 480 um2, this mirror led the flicker noise at 120 um2
+xp6c a vbpc p6 vdd sg13_lv_pmos w=48u l=2u ng=6 $ six cascode units
+xp7 p7 a vdd vdd sg13_lv_pmos w=48u l=10u ng=8 $ same as xp6
+xp7c out vbpc p7 vdd sg13_lv_pmos w=48u l=2u ng=6 $ six cascode units
+
+* n-well of each input to substrate, about 840 um2 and 150 um of edge, estimated until extraction
+xwn inn vss cparasitic c=130f
+xwp inp vss cparasitic c=130f
+
+* wire load estimates
+xcw1 cs vss cparasitic c=10f
+xcw2 d3 vss cparasitic c=8f
+xcw3 d4 vss cparasitic c=8f
+xcw4 a vss cparasitic c=8f
+.ends busnel_ota

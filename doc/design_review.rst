@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by working concrete
+cases through it by hand (headroom, range, stability and start-up at the worst corner, budgets
+and bench definitions). Two further cases came from a second reading of the plan, and one
+revised architecture was read again against the specification after the changes listed at the
+end. The table keeps each failing case, its severity, the fix now in the design (or the reason
+for none) and the bench or run that covers it. Figures in the last column are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Common-mode X loop at slow_cold. R_G carries no current, X sees only the inverter's output
+       resistance and the well capacitance, and the loop is two integrators with negative margin.
+     - block stops working
+     - R_G midpoint returned to ground through R_G/4 and 30 pF, one Miller capacitor with an
+       rhigh nulling resistor for both modes.
+     - ``loop`` common-mode cases at every corner, ``beat`` (20 mV common-mode step), ``startup``
+   * - R2
+     - Differential crossover budgeted with R_G instead of R_G/2, half the slew at slow_cold.
+     - fails slew and bandwidth
+     - Inverter stage gain taken as gm_X R_G/2.
+     - ``ac`` and ``slew`` at slow_cold
+   * - R3
+     - Rail-biased inverter current spreads from about 30 nA (slow_cold) to 0.65 uA (fast_hot), so
+       the gate drive runs out cold and the Z resistance collapses hot.
+     - fails THD and gain
+     - Self-cascoded inverters, and a 240 nA header on each PMOS side that only acts at
+       fast_hot.
+     - ``block_ccii`` (drive, beta, r_z) and ``thd``, ``ac`` at every corner
+   * - R4
+     - With a fixed input gate, the body factor changes with the well voltage and CMRR follows
+       the offset.
+     - fails CMRR
+     - vbg from a replica of the input device that follows cm.
+     - ``cmrr`` on 30 samples, ``block_ccii`` offset and alpha at two common-mode levels
+   * - R5
+     - Mirror mismatch referred to the bulk input by about 4.4 gives 18 mV at three sigma.
+     - fails the offset stretch row
+     - NMOS loads of 200 um2, PMOS output mirror of 480 um2, input devices of 500 um2.
+     - ``offset`` on 30 samples (stretch)
+   * - R6
+     - A fixed residual in the fixture moves the offset bench's mean and the slew step.
+     - benches measure the wrong thing
+     - Residual is a fixture parameter: 0 for offset and cmrr, 10 mV for thd, slew and the ECG
+       benches, both for ac and loop.
+     - the benches themselves
+   * - R7, R13
+     - A model without the X-loop pole and the Miller multiplication misses the bandwidth by far
+       more than 15 %.
+     - fails the model row
+     - Not built yet: the model comes later, with T(s) of the two-stage Miller loop.
+     - ``model`` (pending)
+   * - R8, R14
+     - At fast_hot the inverter gain rises and the crossovers move toward the OTA mirror poles.
+     - weakens margin at fast_hot
+     - Miller capacitor sets both crossovers, OTA branches at 120 nA, nulling resistor 1.6 MOhm.
+     - ``loop`` at fast_hot
+   * - R9
+     - Breaking one loop while the other stays closed shows neither mode.
+     - hides R1
+     - Both loops broken at the OTA input with 0 V probes, driven in antiphase and in phase.
+     - ``loop``, and the planted fault that shorts the Miller capacitor must fail ``stability``
+   * - R10
+     - The Z node carries the difference of the two inverters' quiescent currents, which grows
+       with the inverter current.
+     - Z clips on a mismatched die
+     - Inverter devices sized for matching, R_Z kept near 2.5 MOhm.
+     - project row ``ccii_zos`` (every sample within 15 nA at tt and fast_hot)
+   * - R11
+     - The inverters' flicker current reaches Z without loop suppression.
+     - fails noise at fast_hot
+     - Inverter devices sized for it, and the header cascodes the PMOS side at fast_hot.
+     - ``noise`` at every corner, which also prints the inverters' share
+   * - R12
+     - Z runs out of range at fast_hot when THD drives it by 127 mV on 10 mV of residual.
+     - fails THD at fast_hot
+     - Z loads return near +41 mV, and the header at fast_hot.
+     - ``thd`` at every corner; ``thd`` on 30 samples at slow_cold and fast_hot, run outside CI
+   * - R15
+     - An NMOS level shifter for vbg does not track the PMOS threshold.
+     - common-mode window about 46 mV at sf and fs
+     - PMOS replica of the input device.
+     - ``beat`` at the sf and fs crossings (not run yet)
+   * - C1
+     - The replica's source was held one tail drop below vdd, so when cm rises by 50 mV the input
+       devices' source-to-well voltage changes by the full 50 mV.
+     - fails CMRR
+     - A wide PMOS follower with gate and well on cm sets the replica's source, so vbg and the
+       OTA's common source move with cm.
+     - ``block_bias`` slopes (0.988 to 1.010), ``cmrr`` on 30 samples
+   * - C2
+     - A shared zref divider has about 2.5 MOhm of source resistance, so equal Z offsets of both
+       CFOAs move both Z nodes by their sum, which the offset bench cannot see.
+     - THD on ordinary dies
+     - Each Z node has its own divider to the rails (Thevenin 10.6 units near +41 mV).
+     - ``ccii_zos``, ``thd`` on 30 samples at fast_hot, run outside CI
+
+Review of the revised architecture
+----------------------------------
+
+The changes read again against the specification were the header on each inverter's PMOS
+side, the follower-driven replica for vbg, the per-side Z dividers, the OTA currents and the
+buffer gain absorbed in the Z divider. The cases found in that reading are in the closing
+section below.
