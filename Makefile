@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cases test pytest signoff sim clean
+.PHONY: all cases test pytest signoff sim thd-mismatch hot-mismatch clean
 
 all: cases
 
@@ -24,6 +24,12 @@ test: pytest signoff
 
 sim:
 	signoff sim signoff/busnel.toml ecg --corner tt
+
+thd-mismatch:
+	signoff sim runs/thd_mismatch.toml thd -j 4 --out build/thd_mismatch
+
+hot-mismatch:
+	signoff sim runs/hot_mismatch.toml thd -j 4 --corner tt --out build/hot_mismatch
 
 clean:
 	rm -rf build

@@ -1,5 +1,3 @@
-* busnel_fixture: electrodes, off-chip coupling, reference and loads around busnel_ia
-
 .subckt busnel_fixture ep en inp inn iref outp outn vdd gnd params: residual=0
 
 * electrodes

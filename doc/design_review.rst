@@ -109,5 +109,37 @@ Review of the revised architecture
 
 The changes read again against the specification were the header on each inverter's PMOS
 side, the follower-driven replica for vbg, the per-side Z dividers, the OTA currents and the
-buffer gain absorbed in the Z divider. The cases found in that reading are in the closing
-section below.
+buffer gain absorbed in the Z divider. That reading ran short simulations of its own at
+crossings of the specification's ranges. It confirmed the first four changes at the three
+corners and over six crossings (gain 19.85 dB to 20.10 dB, worst phase margin 59 deg, noise at
+most 46 uVrms, start-up within 63 us) and found the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - At 70 C with the rails at +-0.325 V or +-0.35 V the inverters lose compliance. At ff,
+       +-0.325 V, 70 C (bcs) the lower NMOS pair, near an inversion coefficient of 5, holds its
+       drain 0.2 V above vss, so the Z inverter leaves saturation below Z of about -0.06 V and the
+       PMOS side above +0.13 V. THD is -36.9 dB and the beat error 10.5 %. At tt, 70 C, THD falls
+       under -40 dB on some mismatch samples.
+     - fails THD and function at crossings
+     - Open. A lower header ceiling with wider inverters recovers 2 dB to 4 dB at the crossing
+       but costs fast_hot THD and slew (down to 11 V/ms), so it was not kept.
+     - project rows ``thd_hot_low`` and ``function_hot_low`` (pending), ``make hot-mismatch``
+   * - F2
+     - At ff, +-0.325 V, 70 C the forward bias V_fwd is about -20 mV, so vbg sits only 67 mV
+       above vss at cm = 0 and the replica's sink leaves saturation below cm = -50 mV; vbg then
+       stops following cm.
+     - weakens CMRR at large common mode
+     - Open, with the crossings: the replica sink needs more room.
+     - crossing runs of ``block_bias`` (pending)
+
+The same reading noted that power at tt rises to 3.07 uW at +-0.4 V (3.28 uW at 70 C). The
+power row is judged at the typical corner, +-0.35 V and 27 C, where it is 2.33 uW.

@@ -22,10 +22,25 @@ With the inverters biased only by the rails, THD at fast_hot was -40.0 dB for 15
 near an inversion coefficient of 15, so the Z node kept its output resistance only from about
 0 V to 0.15 V while the signal and the residual swing it over 254 mV. Wider or longer
 self-cascode devices and source degeneration moved THD by less than 2 dB. Each inverter's PMOS
-side is now fed through its own header of 15 PMOS bias units (a 300 nA ceiling). Below
-fast_hot the header is in triode and changes nothing measurable. At fast_hot it caps the
-inverter current, lowers the NMOS inversion level and cascodes the PMOS side. THD at fast_hot
-is now -49.6 dB and the Z offset current sigma there is 3.1 nA over 30 samples.
+side is now fed through its own header of 12 PMOS bias units (a 240 nA ceiling). Below
+fast_hot the header is in triode and changes little. At fast_hot it caps the inverter current,
+lowers the NMOS inversion level and cascodes the PMOS side. THD at fast_hot is now -53.3 dB,
+and over 30 mismatch samples the worst is -47.3 dB at fast_hot and -55.5 dB at slow_cold
+(``make thd-mismatch``). A 300 nA ceiling gave -49.6 dB nominal and -41.8 dB on the worst
+sample, because the input offset adds to the residual and drives one Z node further out.
+
+The same loss of compliance remains at 70 C with the rails at +-0.325 V. With the gate near
+mid-supply the NMOS half of each inverter runs at 0.33 V to 0.4 V of gate drive, well above its
+threshold when hot, so its saturation voltage is 0.2 V to 0.25 V whatever the self-cascode
+ratio. THD at ff, +-0.325 V, 70 C is -36.9 dB and the beat error 10.5 % (``thd_hot_low`` and
+``function_hot_low``, open in the pending list). At tt and 70 C, 5 of 30 mismatch samples give
+THD under -40 dB, the worst -38.0 dB (``make hot-mismatch``). These were tried and not kept:
+
+* a symmetric Z divider (centre 0 V), 1 dB to 7 dB worse at every hot case;
+* inverters of twice the size, 1.5 dB better at the crossing and 1.5 dB worse at fast_hot;
+* a 160 nA to 200 nA ceiling with NMOS halves four to eight times wider, which pushes the
+  trip point toward the OTA's lower output limit at fast_hot (slew 11 V/ms to 25 V/ms, THD
+  -39.5 dB to -48 dB there).
 
 Noise from the OTA output mirror
 --------------------------------

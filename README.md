@@ -1,0 +1,66 @@
+# Busnel
+
+Busnel is a sub-microwatt instrumentation amplifier for the ECG patch of a wearable monitor, on
+IHP SG13G2, running from +-0.35 V. Two current-feedback op-amps (CFOAs) sense the electrodes at
+their Y inputs. Their X terminals are joined through R_G, so the differential input appears
+across R_G as a current, and each CFOA copies its X current into its own Z load and buffers
+the Z node to an output. The differential gain is 2 R_Z / R_G, a resistor ratio of one rhigh
+unit, set to 20 dB.
+
+Each CFOA is a bulk-driven class-AB PMOS OTA, a CCII+ of two self-cascoded inverters and an
+NMOS source follower. The OTA's inputs drive the n-wells of its input devices, whose gates sit
+at vbg, a replica voltage that follows the input common mode. Sense pairs steer two
+cross-coupled current sinks, which take most of the quiescent current away from the main
+diodes and give it back during large signals.
+
+```
+ electrode p -- 1k -- 51k||47n -- 100n --+-- inp -- Y1 +---------+ W1 -- outp -- 10 pF
+                                         20M           |  CFOA 1 |
+                                         |             +-X1---Z1-+
+                                      residual/2          |    |
+                                                       R_G/2   +-- divider to the rails
+                                                          +-- cm -- R_G/4 -- 30 pF -- gnd
+                                                          |    (cm also to the bias, vbg)
+ electrode n -- 1k -- 51k||47n -- 100n --+-- inn -- Y2 R_G/2
+                                         20M           +-X2---Z2-+
+                                         |             |  CFOA 2 | W2 -- outn -- 10 pF
+                                     -residual/2       +---------+
+                                                               +-- divider to the rails
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| cell | contents |
+|---|---|
+| busnel_bias | wide-swing cascode mirror from the 20 nA reference, self-biased cascode branches with their start-up, and the cm follower and input-device replica that make vbg |
+| busnel_ota | bulk-driven class-AB current-mirror OTA: 600 nA tail, main pair 200 nA, sense pair 100 nA, cross-coupled sinks, cascoded output |
+| busnel_ccii | two self-cascoded inverters on one gate, each with a 240 nA header on its PMOS side, Miller capacitor with an rhigh nulling resistor |
+| busnel_buffer | NMOS source follower with its bulk on its source, 15-unit sink |
+| busnel_cfoa | OTA, CCII and buffer |
+| busnel_core | the two CFOAs |
+| busnel_ia | core, bias, R_G in two halves with the midpoint on cm, the midpoint's return to ground, and a divider from each Z node to the rails |
+
+Every cell is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, with wire
+loads estimated by the kit's cparasitic. The sign-off configuration lists the four leaf cells,
+and each bench includes the levels above them.
+
+## Use
+
+The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and pytest,
+and `signoff`, the project's sign-off command. `signoff run` judges every configuration in
+signoff/ against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
+signoff/pending.
+
+| command | does |
+|---|---|
+| `make sim` | the whole amplifier on the four-beat ECG-like record at tt, printing its error |
+| `make test` | pytest on the project's own code, then `signoff run` on every configuration |
+| `make thd-mismatch` | THD on 30 mismatch samples at slow_cold and fast_hot, too long for CI |
+| `make cases` | regenerates the ECG-like stimulus in tests/cases from its seed |
+
+CI runs `.ci/run`, which installs what it uses and calls `make test`.
