@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cases test pytest signoff sim thd-mismatch hot-mismatch clean
+.PHONY: all cases test pytest signoff sim blocks thd-mismatch hot-mismatch clean
 
 all: cases
 
@@ -24,6 +24,9 @@ test: pytest signoff
 
 sim:
 	signoff sim signoff/busnel.toml ecg --corner tt
+
+blocks:
+	signoff sim signoff/busnel.toml block_bias block_ota block_ccii block_buffer --corner tt,slow_cold,fast_hot --out build/blocks
 
 thd-mismatch:
 	signoff sim runs/thd_mismatch.toml thd -j 4 --out build/thd_mismatch

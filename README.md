@@ -30,7 +30,31 @@ diodes and give it back during large signals.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/busnel.toml` of this revision, on the schematic (every cell
+as transistors with estimated wire loads; no layout is drawn yet). The value at tt is the worst
+of the bench's cases there; the worst corner is over tt, slow_cold (ss, +-0.325 V, 0 C) and
+fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are over 30 fixed-seed mismatch samples at tt.
+
+| figure | limit | at tt | worst corner | source |
+|---|---|---|---|---|
+| differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.06 dB | 19.98 dB (fast_hot) | schematic |
+| -3 dB bandwidth into 10 pF | at least 1 kHz | 89.8 kHz | 28.8 kHz (fast_hot) | schematic |
+| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 37.7 uVrms | 44.4 uVrms (fast_hot) | schematic |
+| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 81.0 dB | | schematic |
+| THD, 15 mV peak on 10 mV residual | at most -40 dB | -55.5 dB | -53.3 dB (fast_hot) | schematic |
+| slew rate, rising and falling | at least 20 V/ms | 62.4 V/ms | 31.7 V/ms (fast_hot) | schematic |
+| power at rest | at most 3 uW | 2.33 uW | | schematic |
+| offset, mean and three sigma (stretch) | within 10 mV | -7.6 mV to 7.5 mV | | schematic |
+| ECG record error, four beats | at most 10 % | 1.05 % | | schematic |
+| ECG beat error with a common-mode step | at most 10 % | 1.04 % | 3.58 % (fast_hot) | schematic |
+| phase margin, both X loops, four probe cases | at least 45 deg | 88.9 deg | 65.5 deg (fast_hot) | schematic |
+| start-up settling, 10 us and 10 ms ramps | at most 1000 us | 59 us | 62 us (slow_cold) | schematic |
+| model bandwidth error | at most 15 % | not built | | model |
+
+Two project rows hold the amplifier at fast_hot with the rails at +-0.325 V, where it is short
+of Z compliance: THD is -36.9 dB and the beat error 10.5 %. Both stand open in signoff/pending,
+with the model, the layout and the crossings. The design review and the failure notes are in
+doc/design_review.rst and doc/failures.rst.
 
 ## Blocks
 
@@ -60,7 +84,9 @@ signoff/pending.
 |---|---|
 | `make sim` | the whole amplifier on the four-beat ECG-like record at tt, printing its error |
 | `make test` | pytest on the project's own code, then `signoff run` on every configuration |
+| `make blocks` | the block benches (bias, OTA, CCII, buffer) at the three corners; `signoff run` runs only the CCII's, for its Z offset row |
 | `make thd-mismatch` | THD on 30 mismatch samples at slow_cold and fast_hot, too long for CI |
+| `make hot-mismatch` | THD on 30 mismatch samples at tt and 70 C |
 | `make cases` | regenerates the ECG-like stimulus in tests/cases from its seed |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
