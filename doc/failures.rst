@@ -89,3 +89,12 @@ the millisecond after both rails pass 90 %, so vbg looked unsettled for 915 us a
 follows cm, which stays at ground. The bench now measures vbg against cm, the current-source
 gates within 1.5 mV of their final values (about 5 % of their current) and the cascode gates
 within 3 mV, and settling is 60 us to 66 us.
+
+Phase margin read a full turn high
+----------------------------------
+
+With the Miller capacitor wired to Z, the common-mode loop gain at slow_cold starts just past
+-180 deg (two integrators and a pole). The measurement took the first point's phase on the
+branch near +180 deg, unwrapped upward from there and printed a phase margin of 460 deg, which
+would pass any limit. ``benches/measure.py`` now folds the margin into one turn (-180 deg to
++180 deg), and a test holds a loop that starts past -180 deg to its exact margin.
