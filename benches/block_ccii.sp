@@ -10,13 +10,14 @@ rcm cmsrc cm 125k
 xbias iref cm vbn vbnc vbp vbpc vbg vdd vss busnel_bias
 
 * ccii+ under test: y driven, x into half of r_g, z held at the divider level
-vy y 0 dc 0 ac 1
+vy y ystep dc 0 ac 1
+vstep ystep 0 dc 0 pwl(0 0 100u 0 101u 0.25 300u 0.25 301u -0.25 500u -0.25 501u 0)
 xota x y g vbp vbnc vbpc vbg vdd vss busnel_ota
 xccii g x z vbp vdd vss busnel_ccii
 xrg x xl vss rhigh w=0.5u l=77u
 vxl xl 0 dc 0
 rzs z zs 1
-vz zs 0 dc 41m
+vz zs 0 dc 8m
 ixinject 0 x dc 0 ac 0
 izinject 0 z dc 0 ac 0
 
@@ -24,8 +25,8 @@ izinject 0 z dc 0 ac 0
 xota2 x2 0 g2 vbp vbnc vbpc vbg vdd vss busnel_ota
 xccii2 g2 x2 z2 vbp vdd vss busnel_ccii
 vg2 g2 0 dc 0
-rz2 z2 zs2 2.65meg
-vzs2 zs2 0 dc 41m
+rz2 z2 zs2 2.69meg
+vzs2 zs2 0 dc 8m
 vx2 x2 0 dc 0 ac 0
 
 .control
@@ -42,6 +43,43 @@ set offset = "$&offset"
 alter vg2 dc = $gate
 echo "izos_na = $&izos_na"
 echo "trip_mv = $&trip_mv"
+
+* rest current of each inverter
+let rest_x_na = @n.xccii.xpxa.nsg13_lv_pmos[ids]*1e9
+let rest_xn_na = @n.xccii.xnxa.nsg13_lv_nmos[ids]*1e9
+let rest_z_na = @n.xccii.xpza.nsg13_lv_pmos[ids]*1e9
+let rest_zn_na = @n.xccii.xnza.nsg13_lv_nmos[ids]*1e9
+if rest_x_na < 1 | rest_z_na < 1 | rest_xn_na < 1 | rest_zn_na < 1
+  echo "error: no rest current in the inverters"
+  quit 1
+end
+echo "rest_x_na = $&rest_x_na"
+echo "rest_z_na = $&rest_z_na"
+let rest = rest_x_na
+set rest = "$&rest"
+
+* largest pull-up and pull-down into the load, y stepped by 0.25 V each way
+tran 0.2u 600u 0 0.2u
+let iload = i(vxl)*1e9
+let up_na = 0
+let down_na = 0
+meas tran up_na max iload from=100u to=300u
+meas tran down_na min iload from=300u to=500u
+let pullup_na = up_na
+let pulldown_na = -down_na
+if pullup_na <= 0 | pulldown_na <= 0
+  echo "error: no drive into the load, $&pullup_na nA up and $&pulldown_na nA down"
+  quit 1
+end
+let ratio_up = pullup_na/$rest
+let ratio_down = pulldown_na/$rest
+let classab_ratio = ratio_up
+if ratio_down < ratio_up
+  let classab_ratio = ratio_down
+end
+echo "pullup_na = $&pullup_na"
+echo "pulldown_na = $&pulldown_na"
+echo "classab_ratio = $&classab_ratio"
 
 * gate drive for about 50 na each way through the load
 alter vy dc = 12.5m
@@ -74,7 +112,7 @@ echo "rx_ohm = $&rx_ohm"
 * z output impedance, current into z through the divider's resistance
 alter @ixinject[acmag] = 0
 alter @izinject[acmag] = 1
-alter rzs 2.65meg
+alter rzs 2.69meg
 ac lin 1 100 100
 let rz_mohm = real(v(z)/(1 - i(vz)))/1e6
 echo "rz_mohm = $&rz_mohm"

@@ -24,10 +24,10 @@ xcm1 cmr gnd cap_cmim w=71u l=71u
 xcm2 cmr gnd cap_cmim w=71u l=71u
 xcm3 cmr gnd cap_cmim w=71u l=71u
 xcm4 cmr gnd cap_cmim w=71u l=71u
-xrt1 z1 vdd vss rhigh w=0.5u l=77u b=18
-xrb1 z1 vss vss rhigh w=0.5u l=77u b=23
-xrt2 z2 vdd vss rhigh w=0.5u l=77u b=18
-xrb2 z2 vss vss rhigh w=0.5u l=77u b=23
+xrt1 z1 vdd vss rhigh w=0.5u l=77u b=20
+xrb1 z1 vss vss rhigh w=0.5u l=77u b=21
+xrt2 z2 vdd vss rhigh w=0.5u l=77u b=20
+xrb2 z2 vss vss rhigh w=0.5u l=77u b=21
 xcw1 x1 vss cparasitic c=20f
 xcw2 x2 vss cparasitic c=20f
 xcw3 z1 vss cparasitic c=20f

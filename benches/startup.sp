@@ -3,7 +3,7 @@ busnel startup bench: settling after a 10 us and a 10 ms supply ramp
 * bias nets, each against the node it follows, written without spaces; the ports of x1.xbias
 * carry the names of the nets in x1, so x1.vbn, not x1.xbias.vbn
 * 1.5 mv on a current-source gate is about 5 % of its current in weak inversion
-set source_signals = ( v(x1.vbn)-v(vss) v(vdd)-v(x1.vbp) v(x1.vbg)-v(x1.cm) )
+set source_signals = ( v(x1.vbn)-v(vss) v(vdd)-v(x1.vbp) v(x1.vbg)-v(x1.cm) v(x1.xcore.xcfoa1.xccii.gn)-v(x1.xcore.xcfoa1.xccii.gb) v(x1.xcore.xcfoa2.xccii.gn)-v(x1.xcore.xcfoa2.xccii.gb) )
 set source_band = 0.0015
 set cascode_signals = ( v(x1.vbnc)-v(vss) v(vdd)-v(x1.vbpc) )
 set cascode_band = 0.003

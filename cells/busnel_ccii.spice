@@ -1,22 +1,29 @@
 .subckt busnel_ccii g x z vbp vdd vss
 
 * x inverter
-xhx sx vbp vdd vdd sg13_lv_pmos w=48u l=4u ng=12 $ 240 na ceiling, in triode below fast_hot, at fast_hot it caps the current and cascodes the pmos
-xpxa px g sx vdd sg13_lv_pmos w=6u l=4u $ sets 0.18 ua at tt with the trip point near -15 mv
-xpxb x g px vdd sg13_lv_pmos w=12u l=1u ng=2 $ self-cascode, eight times the lower device's w/l
-xnxb x g nx vss sg13_lv_nmos w=16u l=2u ng=2 $ self-cascode, kept in weak inversion
-xnxa nx g nx2 vss sg13_lv_nmos w=1u l=10u $ two in series make w/l 0.05, 20 um2 for matching
-xnxa2 nx2 g vss vss sg13_lv_nmos w=1u l=10u $ second half of the lower device
+xpxa px g vdd vdd sg13_lv_pmos w=24u l=6u $ trip point near vdd less 0.36 v at 160 na
+xpxb x g px vdd sg13_lv_pmos w=48u l=3u ng=6 $ self-cascode, eight times the lower device's w/l
+xnxb x gn nx vss sg13_lv_nmos w=48u l=4u ng=6 $ self-cascode, eight times the lower device's w/l
+xnxa nx gn vss vss sg13_lv_nmos w=6u l=24u ng=6 $ eight replica units, 160 na
 
 * z inverter, a copy of the x inverter
-xhz sz vbp vdd vdd sg13_lv_pmos w=48u l=4u ng=12
-xpza pz g sz vdd sg13_lv_pmos w=6u l=4u
-xpzb z g pz vdd sg13_lv_pmos w=12u l=1u ng=2
-xnzb z g nz vss sg13_lv_nmos w=16u l=2u ng=2
-xnza nz g nz2 vss sg13_lv_nmos w=1u l=10u
-xnza2 nz2 g vss vss sg13_lv_nmos w=1u l=10u
+xpza pz g vdd vdd sg13_lv_pmos w=24u l=6u
+xpzb z g pz vdd sg13_lv_pmos w=48u l=3u ng=6
+xnzb z gn nz vss sg13_lv_nmos w=48u l=4u ng=6
+xnza nz gn vss vss sg13_lv_nmos w=6u l=24u ng=6
+
+* nmos gate bias, one finger of the inverter nmos at one reference unit
+xpb gb vbp vdd vdd sg13_lv_pmos w=4u l=4u $ pmos unit, 20 na
+xnbb gb gb nb vss sg13_lv_nmos w=8u l=4u
+xnba nb gb vss vss sg13_lv_nmos w=1u l=24u
+
+* gate coupling and its dc path
+xcq g gn cap_cmim w=26u l=26u $ 1 pf couples g into the nmos gates above the dc path's corner
+xpr gr vbp vdd vdd sg13_lv_pmos w=1u l=8u $ an eighth of a unit, about 2.5 na
+xnrd gr gr gb vss sg13_lv_nmos w=1u l=10u $ sets the pass device's forward current
+xnps gb gr gn vss sg13_lv_nmos w=1u l=10u $ ut over 1.2 na, about 20 mohm at rest
 
 * miller compensation with nulling resistor
-xcc g cn cap_cmim w=36u l=36u $ 1.9 pf holds the crossover near 45 khz at fast_hot
-xrn cn x vss rhigh w=0.5u l=500u $ about 1.6 mohm, puts the zero under the common-mode crossover at fast_hot
+xcc g cn cap_cmim w=36u l=36u $ 1.9 pf
+xrn cn x vss rhigh w=0.5u l=500u $ about 1.6 mohm
 .ends busnel_ccii
