@@ -1,6 +1,7 @@
 busnel_buffer block bench
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerDIO.lib dio_tt
 .include ../cells/busnel_buffer.spice
 .param vdd=0.35 vss=-0.35
 .options method=gear reltol=1e-4
