@@ -80,8 +80,8 @@ def test_seed_fixes_the_record():
     assert not np.array_equal(first[0], ecg.record_beats(seed=ecg.SEED + 1)[0])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_sees_half_the_signal_on_each_side(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = f"""ecg include check
 .include {CASES / 'ecg_beat.inc'}
 vcommon c 0 dc 0.1
@@ -98,7 +98,7 @@ wrdata out.txt v(ep)-v(en) v(ep)+v(en)
 .end
 """
     (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     data = np.loadtxt(tmp_path / "out.txt", skiprows=1)
     time, expected = ecg.beat()

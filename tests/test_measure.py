@@ -13,8 +13,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 def write_wrdata(path, scale, columns):
     """A file laid out as ngspice wrdata writes it with wr_singlescale and wr_vecnames."""
@@ -45,16 +43,14 @@ def uneven_time(stop, count, seed=3):
 
 
 def run_ngspice(folder, deck):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60
-    )
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
 # wrdata files
 
-@needs_ngspice
 def test_reads_ngspice_real_and_complex_columns(tmp_path):
     run_ngspice(
         tmp_path,
@@ -344,7 +340,6 @@ wrdata loop_{case}_i.txt vx ix
 """
 
 
-@needs_ngspice
 def test_tian_probe_in_ngspice_on_either_side_and_impedance(tmp_path):
     cases = {
         "stiff_driver": (1e6, 10.0, "x", "y"),
