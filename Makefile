@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_325_hot,ff_325_hot,ff_325_cold,ff_400_cold_bcs,ff_400_cold_wcs,ss_400_cold_wcs,ss_400_cold_bcs,tt_325_hot,tt_400_hot,ss_325_cold_bcs,ff_400_hot_wcs
+SKEWED := sf_325_cold,fs_325_cold,sf_325_hot,fs_325_hot,sf_400_hot,fs_400_hot
 
-.PHONY: all cases test pytest signoff sim blocks thd-mismatch hot-mismatch clean
+.PHONY: all cases test pytest signoff sim blocks thd-mismatch hot-mismatch crossings crossings-table clean
 
 all: cases
 
@@ -33,6 +35,20 @@ thd-mismatch:
 
 hot-mismatch:
 	signoff sim runs/hot_mismatch.toml thd -j 4 --corner tt --out build/hot_mismatch
+
+# both runs go ahead when one misses a row, and the target fails if either failed
+crossings:
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	status=0; \
+	signoff sim runs/crossings.toml block_bias block_ota block_ccii block_buffer ac thd slew beat loop startup \
+		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/full || status=1; \
+	signoff sim runs/crossings.toml ac thd beat loop \
+		--corner $(SKEWED) --samples 0 -j 4 --out build/crossings/skewed || status=1; \
+	exit $$status
+
+crossings-table:
+	$(PYTHON) doc/crossings.py --commit build/crossings/commit --out doc/crossings.rst build/crossings/full build/crossings/skewed
 
 clean:
 	rm -rf build
