@@ -143,3 +143,31 @@ most 46 uVrms, start-up within 63 us) and found the two cases below.
 
 The same reading noted that power at tt rises to 3.07 uW at +-0.4 V (3.28 uW at 70 C). The
 power row is judged at the typical corner, +-0.35 V and 27 C, where it is 2.33 uW.
+
+Buffer isolation and test items
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D6
+     - The buffer's follower sits in an isolated p-well with its bulk on its output, but the
+       schematic had no isolation junction, so the capacitance from each output to vdd was
+       not simulated.
+     - optimistic slew and bandwidth
+     - One isolbox in busnel_buffer, sized for the drawn 28-finger follower at 43.3 um by
+       14.6 um, 0.47 pF from out to vdd at tt. Rising slew at tt falls from 62.4 V/ms to
+       60.3 V/ms.
+     - ``block_buffer`` and ``slew`` at the three corners, ``make crossings``
+   * - D8
+     - The ngspice tests in tests/test_measure.py and tests/test_ecg.py were skipped on a
+       machine without ngspice, so pytest passed without running them.
+     - a check passes unrun
+     - The tests fail when ngspice is missing, and their ngspice runs have no time limit.
+     - ``python3 -m pytest -q tests``, which fails three tests with ngspice off the PATH

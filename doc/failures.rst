@@ -98,3 +98,27 @@ With the Miller capacitor wired to Z, the common-mode loop gain at slow_cold sta
 branch near +180 deg, unwrapped upward from there and printed a phase margin of 460 deg, which
 would pass any limit. ``benches/measure.py`` now folds the margin into one turn (-180 deg to
 +180 deg), and a test holds a loop that starts past -180 deg to its exact margin.
+
+Crossings of the first crossings run
+------------------------------------
+
+The first ``make crossings`` run (commit a2839dd, schematic with the buffer's isolation
+junction) missed three rows besides the two open hot low-supply rows. At ss, +-0.4 V, 0 C with
+wcs passives (``ss_400_cold_wcs``) the common-mode X loop has 42.7 deg of phase margin at 0 mV
+and 44.4 deg at 10 mV of residual against 45 deg, with its crossover at 254 kHz and a gain
+margin of 5.9 dB (``loop``). With bcs passives at the same process, supply and temperature the
+crossover is 90 kHz and the margin 84.6 deg, and ``ff_400_cold_wcs`` gives 58.1 deg at 209 kHz,
+so the passive corner moves the common-mode crossover by almost a factor of three. The fix is
+open and falls to busnel_ccii's compensation.
+
+At ff, 70 C with the rails at +-0.325 V the THD row gives -36.9 dB and the beat row 10.5 % with
+bcs passives (``ff_325_hot``), as in the open rows. With wcs passives the same case is worse,
+-34.5 dB and 12.97 % (``thd_hot_low`` and ``function_hot_low`` at ``ff_400_hot_wcs``, whose
+rows hold the rails at +-0.325 V). Every other row met its limit at all seventeen crossings,
+and the worst skewed case is THD of -41.4 dB at ``sf_325_hot``. The table is doc/crossings.rst.
+
+No row judges vbg's tracking, but ``block_bias`` in the same run shows it lost at 70 C with the
+rails at +-0.325 V at every process, not only at ff. The least d(vbg)/d(cm) over cm from -60 mV
+to +60 mV is 0.493 at ``ss_325_hot``, 0.495 at ``tt_325_hot`` and 0.482 at ``ff_325_hot``,
+against 0.988 or more at the other eight crossings. This is the open item F2 of the design
+review, now seen at ss and tt as well.

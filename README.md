@@ -88,5 +88,7 @@ signoff/pending.
 | `make thd-mismatch` | THD on 30 mismatch samples at slow_cold and fast_hot, too long for CI |
 | `make hot-mismatch` | THD on 30 mismatch samples at tt and 70 C |
 | `make cases` | regenerates the ECG-like stimulus in tests/cases from its seed |
+| `make crossings` | signoff sim at the seventeen crossings of runs/crossings.toml, into build/crossings (about half an hour of CPU on -j 4) |
+| `make crossings-table` | doc/crossings.rst, the worst figure of each row at each crossing, from the last `make crossings` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
