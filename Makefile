@@ -4,7 +4,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_325_hot,ff_325_hot,ff_325_cold,ff_400_cold_bcs,ff_400_cold_wcs,ss_400_cold_wcs,ss_400_cold_bcs,tt_325_hot,tt_400_hot,ss_325_cold_bcs,ff_400_hot_wcs
 SKEWED := sf_325_cold,fs_325_cold,sf_325_hot,fs_325_hot,sf_400_hot,fs_400_hot
 
-.PHONY: all cases test pytest signoff sim blocks thd-mismatch hot-mismatch crossings crossings-table clean
+.PHONY: all cases test pytest signoff sim blocks thd-mismatch crossings crossings-table clean
 
 all: cases
 
@@ -32,9 +32,6 @@ blocks:
 
 thd-mismatch:
 	signoff sim runs/thd_mismatch.toml thd -j 4 --out build/thd_mismatch
-
-hot-mismatch:
-	signoff sim runs/hot_mismatch.toml thd -j 4 --corner tt --out build/hot_mismatch
 
 # both runs go ahead when one misses a row, and the target fails if either failed
 crossings:
