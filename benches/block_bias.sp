@@ -22,7 +22,7 @@ vcm cmi 0 0
 rcm cmi cm 125k
 ccm cm 0 30p
 
-xdut iref cm vbn vbnc vbp vbpc vbg vdd vssb busnel_bias
+xdut iref cm vbn vbnc vbp vbpc vbg fd fd vdd vssb busnel_bias
 
 * loads
 xlp vdd vbp vdd vdd sg13_lv_pmos w=192u l=4u ng=24

@@ -7,7 +7,7 @@ rref vdd iref 1g
 cref vdd iref 1p
 vcm cmsrc 0 dc 0
 rcm cmsrc cm 125k
-xbias iref cm vbn vbnc vbp vbpc vbg vdd vss busnel_bias
+xbias iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
 
 * ccii+ under test: y driven, x into half of r_g, z held at the divider level
 vy y 0 dc 0 ac 1

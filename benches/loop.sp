@@ -1,8 +1,9 @@
-busnel loop bench: both x loops broken at the ota input, tian double injection
+busnel loop bench: both x loops broken at the ota input and the vbg replica loop at the follower drain, tian double injection
 .include $ROOT/benches/fixture.spice
 
-* copies of busnel_cfoa and busnel_ia with the ota's x input brought out as fb;
-* tests/test_loop_copy.py holds them equal to the cells apart from that
+* copies of busnel_cfoa and busnel_ia with the ota's x input brought out as fb and the bias's
+* follower drain and replica sink gate as fd and fg; tests/test_loop_copy.py holds them equal to
+* the cells apart from that
 .subckt loop_cfoa y x fb z w vbn vbnc vbp vbpc vbg vdd vss
 xota fb y g vbp vbnc vbpc vbg vdd vss busnel_ota
 xccii g x z vbp vdd vss busnel_ccii
@@ -12,8 +13,8 @@ xcwx x vss cparasitic c=30f
 xcwz z vss cparasitic c=20f
 .ends loop_cfoa
 
-.subckt loop_ia inp inn outp outn iref gnd vdd vss x1 fb1 x2 fb2
-xbias iref cm vbn vbnc vbp vbpc vbg vdd vss busnel_bias
+.subckt loop_ia inp inn outp outn iref gnd vdd vss x1 fb1 x2 fb2 fd fg
+xbias iref cm vbn vbnc vbp vbpc vbg fd fg vdd vss busnel_bias
 xcfoa1 inp x1 fb1 z1 outp vbn vbnc vbp vbpc vbg vdd vss loop_cfoa
 xcfoa2 inn x2 fb2 z2 outn vbn vbnc vbp vbpc vbg vdd vss loop_cfoa
 xrg1 x1 cm vss rhigh w=0.5u l=77u
@@ -40,13 +41,15 @@ vss_source vss 0 dc {vss}
 vbody_p ep 0 dc 0
 vbody_n en 0 dc 0
 xfix ep en inp inn iref outp outn vdd 0 busnel_fixture residual=0
-x1 inp inn outp outn iref 0 vdd vss x1 fb1 x2 fb2 loop_ia
+x1 inp inn outp outn iref 0 vdd vss x1 fb1 x2 fb2 fd fg loop_ia
 
-* probes, plus node on the ota side
+* probes, plus node on the ota side and on the replica sink side
 vprobe1 fb1 x1 dc 0 ac 0
 vprobe2 fb2 x2 dc 0 ac 0
 iinject1 0 fb1 dc 0 ac 0
 iinject2 0 fb2 dc 0 ac 0
+vprobe3 fg fd dc 0 ac 0
+iinject3 0 fg dc 0 ac 0
 
 .control
 set num_threads=1
@@ -56,6 +59,9 @@ echo "case dm_0mv" > loop.cfg
 echo "case cm_0mv" >> loop.cfg
 echo "case dm_10mv" >> loop.cfg
 echo "case cm_10mv" >> loop.cfg
+echo "case vbg_cm_m50mv" >> loop.cfg
+echo "case vbg_cm_0mv" >> loop.cfg
+echo "case vbg_cm_p50mv" >> loop.cfg
 
 * antiphase drive probes the differential loop, in-phase drive the common-mode one
 foreach residual 0 10
@@ -88,6 +94,40 @@ foreach residual 0 10
     let ix = i(vprobe1)
     wrdata loop_{$mode}_{$residual}mv_i.txt vx ix
   end
+end
+
+* vbg replica loop, both x loops closed, input common mode moved by both residual sources
+alter @iinject1[acmag] = 0
+alter @iinject2[acmag] = 0
+foreach common -0.05 0 0.05
+  set level = 0
+  if $common < 0
+    set level = m50
+  end
+  if $common > 0
+    set level = p50
+  end
+  alter v.xfix.vresp dc = $common
+  alter v.xfix.vresn dc = $common
+  op
+  let shift = abs(v(x1.cm) - $common)
+  if shift > 5m
+    echo "error: the common mode sits $&shift V away from $common V"
+    quit 1
+  end
+  alter @vprobe3[acmag] = 1
+  alter @iinject3[acmag] = 0
+  ac dec 20 1 10meg
+  let vx = v(fg)
+  let ix = i(vprobe3)
+  wrdata loop_vbg_cm_{$level}mv_v.txt vx ix
+  alter @vprobe3[acmag] = 0
+  alter @iinject3[acmag] = 1
+  ac dec 20 1 10meg
+  let vx = v(fg)
+  let ix = i(vprobe3)
+  wrdata loop_vbg_cm_{$level}mv_i.txt vx ix
+  alter @iinject3[acmag] = 0
 end
 .endc
 

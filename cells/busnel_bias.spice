@@ -1,4 +1,4 @@
-.subckt busnel_bias iref cm vbn vbnc vbp vbpc vbg vdd vss
+.subckt busnel_bias iref cm vbn vbnc vbp vbpc vbg fd fg vdd vss
 
 * reference
 xnrc iref vbnc nr vss sg13_lv_nmos w=2u l=2u $ cascode density at 20 na
@@ -35,8 +35,8 @@ xp5 s vbp vdd vdd sg13_lv_pmos w=4u l=4u $ pmos unit, the replica's 20 na
 xp6 s vbp p6 vdd sg13_lv_pmos w=4u l=4u $ three units in series, the follower's 6.7 na
 xp7 p6 vbp p7 vdd sg13_lv_pmos w=4u l=4u $ as xp6
 xp8 p7 vbp vdd vdd sg13_lv_pmos w=4u l=4u $ as xp6
-xf df cm s cm sg13_lv_pmos w=200u l=1u ng=20 $ w/l of 200 sets vfwd, short l keeps w and its drain leakage down
-xfs1 df vbn fs1 vss sg13_lv_nmos w=1u l=4u $ three units in series, 6.7 na
+xf fd cm s cm sg13_lv_pmos w=200u l=1u ng=20 $ w/l of 200 sets vfwd, short l keeps w and its drain leakage down
+xfs1 fd vbn fs1 vss sg13_lv_nmos w=1u l=4u $ three units in series, 6.7 na
 xfs2 fs1 vbn fs2 vss sg13_lv_nmos w=1u l=4u $ as xfs1
 xfs3 fs2 vbn vss vss sg13_lv_nmos w=1u l=4u $ as xfs1
 xr vbgi vbgi s cm sg13_lv_pmos w=5u l=10u $ input device density at 20 na
@@ -44,7 +44,8 @@ xr vbgi vbgi s cm sg13_lv_pmos w=5u l=10u $ input device density at 20 na
 * replica sink
 * vbg sits under 0.1 v above vss at low cm, too little for a saturated sink. the follower's
 * drain sets the gate of xx1 and xx2 instead, so the replica carries the rest of the 26.7 na.
-xx1 vbgi df x1 vss sg13_lv_nmos w=1u l=4u $ two units in series lift df for the follower's sink
-xx2 x1 df vss vss sg13_lv_nmos w=1u l=4u $ as xx1
+* fd and fg are joined one level up, where the loop can be broken for its margin.
+xx1 vbgi fg x1 vss sg13_lv_nmos w=1u l=4u $ two units in series lift fd for the follower's sink
+xx2 x1 fg vss vss sg13_lv_nmos w=1u l=4u $ as xx1
 xri vbgi vbg vss rhigh w=0.5u l=360u $ about 1 mohm, keeps the input gates' 10 pf out of the sink loop
 .ends busnel_bias

@@ -1,5 +1,5 @@
-"""The loop bench carries its own copies of busnel_cfoa and busnel_ia with the X loop
-brought out; these tests hold the copies to the cells."""
+"""The loop bench carries its own copies of busnel_cfoa and busnel_ia with the X loops and
+the vbg replica loop brought out; these tests hold the copies to the cells."""
 
 import pathlib
 import re
@@ -43,13 +43,22 @@ def test_loop_cfoa_is_busnel_cfoa_with_the_ota_input_on_fb():
     assert copy["lines"] == expected
 
 
-def test_loop_ia_is_busnel_ia_with_probed_cfoas():
+def test_loop_ia_is_busnel_ia_with_probed_loops():
     cells = {}
-    for name in ("busnel_ia", "busnel_core"):
+    for name in ("busnel_ia", "busnel_core", "busnel_bias"):
         cells.update(subcircuits(ROOT / f"cells/{name}.spice"))
     copy = subcircuits(ROOT / "benches/loop.sp")["loop_ia"]
-    ia, core = cells["busnel_ia"], cells["busnel_core"]
-    assert copy["ports"] == ia["ports"] + ["x1", "fb1", "x2", "fb2"]
+    ia, core, bias = cells["busnel_ia"], cells["busnel_core"], cells["busnel_bias"]
+    assert copy["ports"] == ia["ports"] + ["x1", "fb1", "x2", "fb2", "fd", "fg"]
+
+    # the bias instance joins fd and fg in the cell, the copy brings them out apart
+    bias_line = next(line for line in ia["lines"] if line.endswith(" busnel_bias"))
+    words = bias_line.split()
+    nets = dict(zip(bias["ports"], words[1:-1]))
+    assert nets["fd"] == nets["fg"], "busnel_ia no longer joins fd and fg"
+    opened_bias = " ".join(
+        [words[0], *[port if port in ("fd", "fg") else nets[port] for port in bias["ports"]], words[-1]]
+    )
 
     # the core instance opens into its two cfoas, each with its fb node
     core_line = next(line for line in ia["lines"] if line.endswith(" busnel_core"))
@@ -61,7 +70,7 @@ def test_loop_ia_is_busnel_ia_with_probed_cfoas():
         index = 1 if words[0] == "xcfoa1" else 2
         nets.insert(2, f"fb{index}")
         opened.append(" ".join([words[0], *nets, "loop_cfoa"]))
-    expected = [line for line in ia["lines"] if line != core_line]
+    expected = [opened_bias if line == bias_line else line for line in ia["lines"] if line != core_line]
     position = ia["lines"].index(core_line)
     expected[position:position] = opened
     assert copy["lines"] == expected
