@@ -1,45 +1,55 @@
 .subckt busnel_bias iref cm vbn vbnc vbp vbpc vbg fd fg vdd vss
 
 * reference
-xnrc iref vbnc nr vss sg13_lv_nmos w=2u l=2u $ cascode density at 20 na
-xnr nr iref vss vss sg13_lv_nmos w=1u l=4u $ nmos unit
-xrl iref vbn vss rhigh w=0.5u l=18u $ about 50 kohm, small beside the diode's 1/gm
+* a diode-connected nmos unit leaves saturation at fast_hot, and the nmos copies run at several
+* times its v_ds. the amplifier holds the unit's drain at vbp instead, the v_ds of xn2 and close
+* to that of the buffer sink.
+xnr iref vbn vss vss sg13_lv_nmos w=1u l=4u $ nmos unit, 414 mv of v_ds
+xa1 m iref t t sg13_lv_pmos w=16u l=2u $ 1.4 na each, wide so that the tail keeps its headroom
+xa2 vbn vbp t t sg13_lv_pmos w=16u l=2u $ as xa1
+xat1 t vbp t1 vdd sg13_lv_pmos w=1u l=4u $ two in series, 2.9 na, low gm for the margin
+xat2 t1 vbp vdd vdd sg13_lv_pmos w=1u l=4u $ as xat1
+xm1 m m vss vss sg13_lv_nmos w=1u l=4u $ mirror load, its offset is inside the loop
+xm2 vbn m vss vss sg13_lv_nmos w=1u l=4u $ as xm1
+xcc vbn iref cap_cmim w=37u l=37u $ about 2 pf across xnr, splits the poles of vbn and iref
+* with no current in the reference, iref climbs above vbp until this device lifts vbn. biased,
+* its gate sits 3 mv below its source.
+xsu vbn vbp iref iref sg13_lv_pmos w=1u l=4u $ start-up, minimum unit
 
 * pmos diode
-xn2 n2 vbn vss vss sg13_lv_nmos w=1u l=4u $ nmos unit, 20 na
-xn2c vbp vbnc n2 vss sg13_lv_nmos w=2u l=2u $ cascode density
-xp2c vbp vbpc p2 vdd sg13_lv_pmos w=8u l=2u $ pmos cascode density
-xp2 p2 vbp vdd vdd sg13_lv_pmos w=4u l=4u $ pmos unit
+xn2 vbp vbn vss vss sg13_lv_nmos w=1u l=4u $ nmos unit, 20 na
+xp2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u $ pmos unit, plain diode for the uncascoded copies
 
 * nmos cascode bias
+* the cascoded copies get about 6 kt/q of v_ds. the narrow diode stays short of its v_dssat at
+* fast_hot, which lifts vbnc by a few mv only.
 xp3 vbnc vbp vdd vdd sg13_lv_pmos w=4u l=4u $ pmos unit, 20 na
-xn3c vbnc vbnc n3 vss sg13_lv_nmos w=2u l=2u $ same density as the cascodes it biases
-xn3t1 n3 vbnc n3a vss sg13_lv_nmos w=0.75u l=10u $ four in series, 1/53 of the diode's w/l for a vds of 4.3 to 4.7 kt/q
+xn3c vbnc vbnc n3 vss sg13_lv_nmos w=0.4u l=2u $ narrow for the v_gs it can reach as a diode
+xn3t1 n3 vbnc n3a vss sg13_lv_nmos w=0.75u l=10u $ seven in series in triode, 100 mv
 xn3t2 n3a vbnc n3b vss sg13_lv_nmos w=0.75u l=10u $ as xn3t1
 xn3t3 n3b vbnc n3c vss sg13_lv_nmos w=0.75u l=10u $ as xn3t1
-xn3t4 n3c vbnc vss vss sg13_lv_nmos w=0.75u l=10u $ as xn3t1
+xn3t4 n3c vbnc n3d vss sg13_lv_nmos w=0.75u l=10u $ as xn3t1
+xn3t5 n3d vbnc n3e vss sg13_lv_nmos w=0.75u l=10u $ as xn3t1
+xn3t6 n3e vbnc n3f vss sg13_lv_nmos w=0.75u l=10u $ as xn3t1
+xn3t7 n3f vbnc vss vss sg13_lv_nmos w=0.75u l=10u $ as xn3t1
 
 * pmos cascode bias
 xn4 vbpc vbn vss vss sg13_lv_nmos w=1u l=4u $ nmos unit, 20 na
 xp4c vbpc vbpc p4 vdd sg13_lv_pmos w=8u l=2u $ same density as the cascodes it biases
-xp4t1 p4 vbpc p4a vdd sg13_lv_pmos w=2.3u l=10u $ two in series, 1/35 of the diode's w/l for a vsd near 4.3 kt/q
-xp4t2 p4a vbpc vdd vdd sg13_lv_pmos w=2.3u l=10u $ as xp4t1
-
-* start-up
-* iref rises to the rail while vbnc is low, so this device pulls vbnc up until the reference
-* cascode conducts. biased, its gate sits about 0.1 v below its source.
-xnsu vdd iref vbnc vss sg13_lv_nmos w=0.5u l=2u $ narrow, leaks under 0.1 na at 70 c
+xp4t1 p4 vbpc p4a vdd sg13_lv_pmos w=2.3u l=10u $ three in series, 1/52 of the diode's w/l for a vsd near 4.6 kt/q
+xp4t2 p4a vbpc p4b vdd sg13_lv_pmos w=2.3u l=10u $ as xp4t1
+xp4t3 p4b vbpc vdd vdd sg13_lv_pmos w=2.3u l=10u $ as xp4t1
 
 * input device replica
 xp5 s vbp vdd vdd sg13_lv_pmos w=4u l=4u $ pmos unit, the replica's 20 na
-xp6 s vbp p6 vdd sg13_lv_pmos w=4u l=4u $ three units in series, the follower's 6.7 na
+xp6 s vbp p6 vdd sg13_lv_pmos w=4u l=4u $ three units in series, 6.7 na for the follower
 xp7 p6 vbp p7 vdd sg13_lv_pmos w=4u l=4u $ as xp6
 xp8 p7 vbp vdd vdd sg13_lv_pmos w=4u l=4u $ as xp6
 xf fd cm s cm sg13_lv_pmos w=200u l=1u ng=20 $ w/l of 200 sets vfwd, short l keeps w and its drain leakage down
-xfs1 fd vbn fs1 vss sg13_lv_nmos w=1u l=4u $ three units in series, 6.7 na
+xfs1 fd vbn fs1 vss sg13_lv_nmos w=1u l=4u $ three units in series, 5.4 na
 xfs2 fs1 vbn fs2 vss sg13_lv_nmos w=1u l=4u $ as xfs1
 xfs3 fs2 vbn vss vss sg13_lv_nmos w=1u l=4u $ as xfs1
-xr vbgi vbgi s cm sg13_lv_pmos w=5u l=10u $ input device density at 20 na
+xr vbgi vbgi s cm sg13_lv_pmos w=5u l=10u $ input device density at 21 na
 
 * replica sink
 * vbg sits under 0.1 v above vss at low cm, too little for a saturated sink. the follower's
