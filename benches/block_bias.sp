@@ -44,7 +44,9 @@ xlg6 cm vbg cm cm sg13_lv_pmos w=40u l=10u ng=4
 xlg7 cm vbg cm cm sg13_lv_pmos w=40u l=10u ng=4
 xlg8 cm vbg cm cm sg13_lv_pmos w=40u l=10u ng=4
 
-* test units
+* cascoded test units
+* vbn is set for uncascoded copies near the buffer sink's v_ds. the nmos unit below sits at the
+* cascode target instead and carries about 16 % less; no cell cascodes an nmos unit with vbnc.
 xtn tn vbn vss vss sg13_lv_nmos w=1u l=4u
 xtnc tnd vbnc tn vss sg13_lv_nmos w=2u l=2u
 rtn tnd tnm 1k
@@ -54,9 +56,26 @@ xtpc tpd vbpc tp vdd sg13_lv_pmos w=8u l=2u
 rtp tpd tpm 1k
 vtp tpm 0 0
 
+* copies in the cells that use the bias
+* ota with both inputs on cm and its output held at mid-rail, buffer driven at the level of the
+* z divider, and one ccii feed unit with its drain at mid-rail
+xota cm cm oout vbp vbnc vbpc vbg vdd vss busnel_ota
+vout oout 0 0
+vbufd vdd bufd 0
+vz zin 0 {(24*vdd+19*vss)/43}
+xbuf zin bout vbn bufd vss busnel_buffer
+xfeed feedd vbp vdd vdd sg13_lv_pmos w=4u l=4u
+vfeed feedd 0 0
+
 .control
 set num_threads=1
 set numdgt=10
+
+* design currents of the copies, na
+set tail_na = 600
+set sink_na = 300
+set ota_na = 120
+set unit_na = 20
 
 * operating point
 op
@@ -82,6 +101,69 @@ else
   echo "vdsp_mv = $&vdsp_mv"
   echo "vfwd_mv = $&vfwd_mv"
 end
+
+* v_ds - v_dssat from the model, read by device name, so a drawn bias needs --schematic.
+* the triode stacks of the cascode bias are left out; the cascoded units and the ota copies
+* show the v_ds that they set.
+foreach device xnr xn2 xn3c xn4
+  let margin = (@n.xdut.{$device}.nsg13_lv_nmos[vds]-@n.xdut.{$device}.nsg13_lv_nmos[vdss])*1e3
+  echo "margin_{$device}_mv = $&margin"
+end
+foreach device xp2 xp3 xp4c xp5
+  let margin = (@n.xdut.{$device}.nsg13_lv_pmos[vds]-@n.xdut.{$device}.nsg13_lv_pmos[vdss])*1e3
+  echo "margin_{$device}_mv = $&margin"
+end
+foreach device xtn xtnc
+  let margin = (@n.{$device}.nsg13_lv_nmos[vds]-@n.{$device}.nsg13_lv_nmos[vdss])*1e3
+  echo "margin_{$device}_mv = $&margin"
+end
+foreach device xtp xtpc xfeed
+  let margin = (@n.{$device}.nsg13_lv_pmos[vds]-@n.{$device}.nsg13_lv_pmos[vdss])*1e3
+  echo "margin_{$device}_mv = $&margin"
+end
+foreach device xn5 xn6
+  let margin = (@n.xota.{$device}.nsg13_lv_nmos[vds]-@n.xota.{$device}.nsg13_lv_nmos[vdss])*1e3
+  echo "margin_ota_{$device}_mv = $&margin"
+end
+foreach device xp0 xp7
+  let margin = (@n.xota.{$device}.nsg13_lv_pmos[vds]-@n.xota.{$device}.nsg13_lv_pmos[vdss])*1e3
+  echo "margin_ota_{$device}_mv = $&margin"
+end
+let margin = (@n.xbuf.xsink.nsg13_lv_nmos[vds]-@n.xbuf.xsink.nsg13_lv_nmos[vdss])*1e3
+echo "margin_sink_mv = $&margin"
+
+* copy errors against the design currents above
+let tail = @n.xota.xp0.nsg13_lv_pmos[ids]*1e9
+let ota_n = @n.xota.xn6.nsg13_lv_nmos[ids]*1e9
+let ota_p = @n.xota.xp7.nsg13_lv_pmos[ids]*1e9
+let sink = i(vbufd)*1e9
+let feed = i(vfeed)*1e9
+if tail <= 0 | ota_n <= 0 | ota_p <= 0 | sink <= 0 | feed <= 0
+  echo "ERROR: a copy carries no current"
+  quit 1
+end
+let copy_errors = vector(5)
+let copy_errors[0] = 100*(tail/{$tail_na}-1)
+let copy_errors[1] = 100*(sink/{$sink_na}-1)
+let copy_errors[2] = 100*(ota_n/{$ota_na}-1)
+let copy_errors[3] = 100*(ota_p/{$ota_na}-1)
+let copy_errors[4] = 100*(feed/{$unit_na}-1)
+set copy_names = ( tail sink ota_n ota_p feed )
+let index = 0
+foreach name $copy_names
+  let error = copy_errors[index]
+  echo "{$name}_error_pct = $&error"
+  let index = index + 1
+end
+let worst = 0
+let index = 0
+while index < length(copy_errors)
+  if abs(copy_errors[index]) > abs(worst)
+    let worst = copy_errors[index]
+  end
+  let index = index + 1
+end
+echo "copy_error_pct = $&worst"
 
 * common-mode tracking
 dc vcm -0.07 0.07 0.002
