@@ -143,3 +143,40 @@ most 46 uVrms, start-up within 63 us) and found the two cases below.
 
 The same reading noted that power at tt rises to 3.07 uW at +-0.4 V (3.28 uW at 70 C). The
 power row is judged at the typical corner, +-0.35 V and 27 C, where it is 2.33 uW.
+
+Review of the bias
+------------------
+
+A later review of the bias found the two cases below. Figures in the last column are from the
+schematic at tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D4
+     - At fast_hot the wide-swing reference leaves saturation (xnr at 84 mV of V_DS against a
+       V_DSsat of 124 mV, its cascode at 8 mV) and the OTA's NMOS diodes sit at 56 mV. The
+       copies run high, the buffer sink up to 426 nA against 300 nA, the OTA tail up to 684 nA
+       against 600 nA and the OTA's cascoded copies at 182 nA against 148 nA.
+     - bias currents up to 42 % high
+     - The reference unit's drain is held at vbp by a small amplifier, the PMOS diode is a plain
+       diode, the cascode targets are near 6 kT/q and 4.6 kT/q, and the OTA's NMOS diodes are
+       at w/l 0.2 and 100 um2.
+     - ``block_bias`` margins and copy errors, project row ``bias_copy`` (worst -5.1 % at
+       fast_hot); ``noise``, ``offset`` and ``loop`` for the OTA change
+   * - D5
+     - The vbg replica loop (cm follower, replica sink and the input gates behind xri) is a
+       feedback loop whose margin no bench measured. It had 4 deg to 12 deg before xri.
+     - vbg may ring or oscillate
+     - The follower drain and the replica sink's gates are the ports fd and fg, joined in
+       busnel_ia and opened by a Tian probe in the loop bench at -50 mV, 0 and +50 mV of common
+       mode.
+     - ``loop`` cases vbg_cm_m50mv, vbg_cm_0mv and vbg_cm_p50mv under the locked stability row
+       (63.0 deg to 72.8 deg), ``startup`` for vbg against cm
+

@@ -81,6 +81,12 @@ set by the follower loop, and a 1 MOhm rhigh keeps the input gates' capacitance 
 loop (its phase margin was 4 deg to 12 deg without it). The slope is now 0.988 to 1.010 over
 cm from -60 mV to +60 mV at the three corners (``block_bias``).
 
+That margin was not measured by any bench. The follower drain and the replica sink's gates are
+now separate ports (fd and fg) of busnel_bias, joined in busnel_ia, and ``loop`` opens them with
+a Tian probe at an input common mode of -50 mV, 0 and +50 mV. On the bias of that revision the
+margin was 70.3 deg to 73.0 deg, and with the bias below it is 63.0 deg to 72.8 deg, the lowest
+at fast_hot (``loop``, cases vbg_cm_m50mv, vbg_cm_0mv and vbg_cm_p50mv).
+
 Start-up measured against the wrong node
 ----------------------------------------
 
@@ -98,3 +104,139 @@ With the Miller capacitor wired to Z, the common-mode loop gain at slow_cold sta
 branch near +180 deg, unwrapped upward from there and printed a phase margin of 460 deg, which
 would pass any limit. ``benches/measure.py`` now folds the margin into one turn (-180 deg to
 +180 deg), and a test holds a loop that starts past -180 deg to its exact margin.
+
+Bias copies at fast_hot
+-----------------------
+
+The wide-swing reference kept the NMOS unit's drain below its gate, which needs a gate voltage
+of two V_DSsat. At 20 nA the unit's V_GS is 92 mV at fast_hot against a V_DSsat of 124 mV, so
+xnr ran at 84 mV of V_DS and its cascode at 8 mV, and the copies ran high. The buffer sink
+carried 349 nA, 372 nA and 426 nA at slow_cold, tt and fast_hot against 300 nA, and the OTA
+tail 619 nA to 684 nA against 600 nA. The unit also loses about 8 % of its current for every
+100 mV of V_DS that it gives up (4.5 % at a length of 16 um), at every corner, while the buffer
+sink runs at 250 mV, 356 mV and 507 mV. A smaller reference W/L cannot help, because the
+unit is shared with the buffer sink, and level shifts built from a V_GS move the wrong way
+against the sink over the corners. A folded reference (a PMOS common gate into a diode at vbn)
+was tried and not kept, because the current that it folds away depends on that diode's V_DS.
+In its first version xnr kept only 11.2 nA to 15.6 nA of the 20 nA.
+
+The reference is now a plain unit whose drain a small amplifier holds at vbp, the V_DS of xn2
+(414 mV at tt). The PMOS diode is a plain diode, which suits the uncascoded PMOS copies. The
+copy errors at rest are listed below (``block_bias``, row ``bias_copy``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy, design current
+     - tt
+     - slow_cold
+     - fast_hot
+   * - OTA tail xp0, 600 nA
+     - +0.6 %
+     - +0.7 %
+     - -2.3 %
+   * - buffer sink xsink, 300 nA
+     - -1.8 %
+     - -1.3 %
+     - -5.1 %
+   * - OTA output copy xn6 through vbnc, 120 nA
+     - -1.9 %
+     - -2.3 %
+     - -3.3 %
+   * - OTA output copy xp7 through vbpc, 120 nA
+     - -1.9 %
+     - -2.4 %
+     - -3.1 %
+   * - CCII feed unit, 20 nA
+     - +0.8 %
+     - +1.3 %
+     - -2.3 %
+
+An NMOS unit cascoded by vbnc sits at the cascode target and carries 16 % less at tt, so vbn
+suits uncascoded copies only. No cell cascodes an NMOS unit with vbnc.
+
+Cascode targets
+---------------
+
+The self-biased cascode branches set 4.3 kT/q to 4.7 kT/q of V_DS, inside the V_DSsat of the
+devices they serve. The NMOS branch now has seven triode devices under a narrow diode and puts
+the OTA's NMOS copies at 147 mV at tt, 21 mV to 35 mV above V_DSsat at the three corners, with
+their cascodes 26 mV or more above theirs. The PMOS branch has three triode devices for 4.6
+kT/q, and the OTA's PMOS copies sit 11 mV to 15 mV above V_DSsat. The NMOS generator diode
+xn3c stays 13 mV short of its V_DSsat at fast_hot. A narrower diode gains little there, because
+the kit's narrow NMOS has a lower threshold, and the shortfall lifts vbnc by a few millivolts
+only. The OTA's PMOS output mirror is a wide-swing pair on a V_SG of 208 mV at fast_hot, which
+cannot hold both of its devices above V_DSsat. Its diode-side cascode runs in triode there, and
+the copy still matches within 0.1 %.
+
+OTA mirror pole
+---------------
+
+At fast_hot the OTA's NMOS diodes (w/l 2) sat at a V_GS of 56 mV, and their cascoded copies
+carried 182 nA against 148 nA. Narrower diodes at equal area do not keep the pole, because the
+diodes move into moderate inversion, where gm/I falls and the gate capacitance rises. The table
+gives the common-mode X loop margin at fast_hot (``loop``, case cm_10mv) for the diode sizes
+tried, with the copies and cross-coupled sinks scaled alike and the new bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - main diodes
+     - phase margin
+     - note
+   * - w/l 2, 200 um2 (before)
+     - 61.1 deg
+     - V_GS under 4 kT/q at fast_hot
+   * - w/l 0.5, 200 um2
+     - 56.2 deg
+     - copies 9.7 % high at fast_hot
+   * - w/l 0.3, 208 um2
+     - 52.4 deg
+     - V_GS 114 mV at fast_hot
+   * - w/l 0.2, 180 um2
+     - 50.5 deg
+     - V_GS 138 mV at fast_hot
+   * - w/l 0.2, 125 um2
+     - 54.6 deg
+     - offset -6.9 mV to 7.2 mV
+   * - w/l 0.2, 101 um2 (kept)
+     - 56.5 deg
+     - offset -7.4 mV to 7.8 mV
+   * - w/l 0.2, 80 um2
+     - 58.2 deg
+     - offset -8.1 mV to 8.5 mV
+   * - w/l 0.1, 202 um2
+     - 41.0 deg
+     - V_GS 178 mV at fast_hot
+
+The kept diodes are 4.5 um by 22.5 um, with V_GS of 145 mV at fast_hot. Their lower gm/I lets
+half the area hold the offset where it was (mean and three sigma -7.6 mV to 7.5 mV before,
+``offset``). Noise is 36.5, 34.3 and 37.9 uVrms at tt, slow_cold and fast_hot (``noise``).
+
+Reference loop and the iref pin
+-------------------------------
+
+The amplifier and xnr form a two-stage loop, compensated by a 2 pF capacitor across xnr. With
+a 5 nA amplifier tail the margin at the amplifier's input was 66 deg with the fixture's 1 pF on
+iref, but fell to 29 deg at fast_hot with 4 pF more on the pin. With the 2.9 nA tail it is 77
+deg to 81 deg, and 54 deg to 62 deg with 4 pF more. These figures come from runs on a copy of
+the cell with a Tian probe at xa1's gate, since no bench of the project opens this loop. The
+circuit that feeds iref should load it with less than 5 pF.
+
+The slow loop lengthens the start-up. During a fast ramp vbn overshoots, xnr pulls iref down to
+vss, and iref then climbs back at the rate that the amplifier's tail current allows through
+the 2 pF capacitor. After the 10 us ramp the bias settles in 228 us, 96 us and 293 us at tt,
+slow_cold and fast_hot against 59 us to 66 us before (``startup``), and in 208 us, 76 us and
+276 us in ``block_bias``. A 1.5 pF capacitor shortened the fast ramp's settling by
+a quarter, left the slow ramp as it was and cost margin (36 deg at fast_hot with 4 pF more on
+the pin), so it was not kept.
+
+Bias currents that follow the supply
+------------------------------------
+
+Because the reference's V_DS now follows the rails, an NMOS copy held at a fixed V_DS changes
+with the supply. The cascoded NMOS test unit moves by 8.5 % from +-0.325 V to +-0.4 V at tt
+(0.9 % before, ``block_bias``), while the PMOS one moves by 0.08 %. The cm follower's sink is
+such a copy, so vbg - cm moves by a few millivolts with the supply, and during the 10 ms ramp
+it is the last signal to settle (284 us at slow_cold, 315 us at fast_hot, ``startup``).
+

@@ -60,7 +60,7 @@ doc/design_review.rst and doc/failures.rst.
 
 | cell | contents |
 |---|---|
-| busnel_bias | wide-swing cascode mirror from the 20 nA reference, self-biased cascode branches with their start-up, and the cm follower and input-device replica that make vbg |
+| busnel_bias | NMOS unit that sinks the 20 nA reference with its drain held at vbp by a small amplifier, a PMOS diode, self-biased cascode branches, and the cm follower and input-device replica that make vbg (the follower loop is brought out as fd and fg) |
 | busnel_ota | bulk-driven class-AB current-mirror OTA: 600 nA tail, main pair 200 nA, sense pair 100 nA, cross-coupled sinks, cascoded output |
 | busnel_ccii | two self-cascoded inverters on one gate, each with a 240 nA header on its PMOS side, Miller capacitor with an rhigh nulling resistor |
 | busnel_buffer | NMOS source follower with its bulk on its source, 15-unit sink |
