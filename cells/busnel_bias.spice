@@ -46,10 +46,10 @@ xp6 s vbp p6 vdd sg13_lv_pmos w=4u l=4u $ three units in series, 6.7 na for the 
 xp7 p6 vbp p7 vdd sg13_lv_pmos w=4u l=4u $ as xp6
 xp8 p7 vbp vdd vdd sg13_lv_pmos w=4u l=4u $ as xp6
 xf fd cm s cm sg13_lv_pmos w=200u l=1u ng=20 $ w/l of 200 sets vfwd, short l keeps w and its drain leakage down
-xfs1 fd vbn fs1 vss sg13_lv_nmos w=1u l=4u $ three units in series, 5.4 na
-xfs2 fs1 vbn fs2 vss sg13_lv_nmos w=1u l=4u $ as xfs1
-xfs3 fs2 vbn vss vss sg13_lv_nmos w=1u l=4u $ as xfs1
-xr vbgi vbgi s cm sg13_lv_pmos w=5u l=10u $ input device density at 21 na
+xfs1 fd vbn fs1 vss sg13_lv_nmos w=1.25u l=4u $ three in series, widened for 6.9 na at the low v_ds of the stack
+xfs2 fs1 vbn fs2 vss sg13_lv_nmos w=1.25u l=4u $ as xfs1
+xfs3 fs2 vbn vss vss sg13_lv_nmos w=1.25u l=4u $ as xfs1
+xr vbgi vbgi s cm sg13_lv_pmos w=5u l=10u $ input device density at 20 na
 
 * replica sink
 * vbg sits under 0.1 v above vss at low cm, too little for a saturated sink. the follower's

@@ -178,5 +178,5 @@ schematic at tt, slow_cold and fast_hot.
        busnel_ia and opened by a Tian probe in the loop bench at -50 mV, 0 and +50 mV of common
        mode.
      - ``loop`` cases vbg_cm_m50mv, vbg_cm_0mv and vbg_cm_p50mv under the locked stability row
-       (63.0 deg to 72.8 deg), ``startup`` for vbg against cm
+       (66.1 deg to 73.3 deg), ``startup`` for vbg against cm
 

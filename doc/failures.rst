@@ -84,7 +84,7 @@ cm from -60 mV to +60 mV at the three corners (``block_bias``).
 That margin was not measured by any bench. The follower drain and the replica sink's gates are
 now separate ports (fd and fg) of busnel_bias, joined in busnel_ia, and ``loop`` opens them with
 a Tian probe at an input common mode of -50 mV, 0 and +50 mV. On the bias of that revision the
-margin was 70.3 deg to 73.0 deg, and with the bias below it is 63.0 deg to 72.8 deg, the lowest
+margin was 70.3 deg to 73.0 deg, and with the bias below it is 66.1 deg to 73.3 deg, the lowest
 at fast_hot (``loop``, cases vbg_cm_m50mv, vbg_cm_0mv and vbg_cm_p50mv).
 
 Start-up measured against the wrong node
@@ -146,7 +146,7 @@ copy errors at rest are listed below (``block_bias``, row ``bias_copy``).
    * - OTA output copy xp7 through vbpc, 120 nA
      - -1.9 %
      - -2.4 %
-     - -3.1 %
+     - -3.2 %
    * - CCII feed unit, 20 nA
      - +0.8 %
      - +1.3 %
@@ -200,8 +200,8 @@ tried, with the copies and cross-coupled sinks scaled alike and the new bias.
      - 54.6 deg
      - offset -6.9 mV to 7.2 mV
    * - w/l 0.2, 101 um2 (kept)
-     - 56.5 deg
-     - offset -7.4 mV to 7.8 mV
+     - 56.2 deg
+     - offset -7.4 mV to 7.7 mV
    * - w/l 0.2, 80 um2
      - 58.2 deg
      - offset -8.1 mV to 8.5 mV
@@ -211,7 +211,7 @@ tried, with the copies and cross-coupled sinks scaled alike and the new bias.
 
 The kept diodes are 4.5 um by 22.5 um, with V_GS of 145 mV at fast_hot. Their lower gm/I lets
 half the area hold the offset where it was (mean and three sigma -7.6 mV to 7.5 mV before,
-``offset``). Noise is 36.5, 34.3 and 37.9 uVrms at tt, slow_cold and fast_hot (``noise``).
+``offset``). Noise is 36.4, 34.1 and 37.8 uVrms at tt, slow_cold and fast_hot (``noise``).
 
 Reference loop and the iref pin
 -------------------------------
@@ -225,8 +225,8 @@ circuit that feeds iref should load it with less than 5 pF.
 
 The slow loop lengthens the start-up. During a fast ramp vbn overshoots, xnr pulls iref down to
 vss, and iref then climbs back at the rate that the amplifier's tail current allows through
-the 2 pF capacitor. After the 10 us ramp the bias settles in 228 us, 96 us and 293 us at tt,
-slow_cold and fast_hot against 59 us to 66 us before (``startup``), and in 208 us, 76 us and
+the 2 pF capacitor. After the 10 us ramp the bias settles in 228 us, 98 us and 293 us at tt,
+slow_cold and fast_hot against 59 us to 66 us before (``startup``), and in 208 us, 77 us and
 276 us in ``block_bias``. A 1.5 pF capacitor shortened the fast ramp's settling by
 a quarter, left the slow ramp as it was and cost margin (36 deg at fast_hot with 4 pF more on
 the pin), so it was not kept.
@@ -238,5 +238,12 @@ Because the reference's V_DS now follows the rails, an NMOS copy held at a fixed
 with the supply. The cascoded NMOS test unit moves by 8.5 % from +-0.325 V to +-0.4 V at tt
 (0.9 % before, ``block_bias``), while the PMOS one moves by 0.08 %. The cm follower's sink is
 such a copy, so vbg - cm moves by a few millivolts with the supply, and during the 10 ms ramp
-it is the last signal to settle (284 us at slow_cold, 315 us at fast_hot, ``startup``).
+it is the last signal to settle (279 us, 352 us and 326 us at tt, slow_cold and fast_hot,
+``startup``).
+
+The same sink lost current to the reference's higher V_DS, down to 4.5 nA at fast_hot, which
+lowered V_fwd and let the replica sink leave saturation sooner at the ff, +-0.325 V crossing.
+Its three devices are now 1.25 um wide, for 6.9 nA at tt. At that crossing V_fwd is -24 mV and
+the lowest d(vbg)/d(cm) between -60 mV and +60 mV is 0.53, against -20 mV and 0.48 before
+(``block_bias`` with ``--at vdd=0.325 --at vss=-0.325``).
 
