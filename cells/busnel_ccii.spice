@@ -24,6 +24,6 @@ xnrd gr gr gb vss sg13_lv_nmos w=1u l=10u $ sets the pass device's forward curre
 xnps gb gr gn vss sg13_lv_nmos w=1u l=10u $ ut over 1.2 na, about 20 mohm at rest
 
 * miller compensation with nulling resistor
-xcc g cn cap_cmim w=32u l=32u $ 1.5 pf
+xcc g cn cap_cmim w=36u l=36u $ 1.9 pf
 xrn cn x vss rhigh w=0.5u l=500u $ about 1.6 mohm
 .ends busnel_ccii

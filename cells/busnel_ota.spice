@@ -12,19 +12,19 @@ xp1 d1 vbg cs inn sg13_lv_pmos w=25u l=10u ng=5 $ half the main current, same de
 xp2 d2 vbg cs inp sg13_lv_pmos w=25u l=10u ng=5 $ same as xp1
 
 * sense diodes and cross-coupled sinks
-xn1 d1 d1 vss vss sg13_lv_nmos w=2.25u l=22.5u $ 100 na diode, w/l scaled down with xn3
-xn2 d2 d2 vss vss sg13_lv_nmos w=2.25u l=22.5u $ same as xn1
-xn7 d4 d1 vss vss sg13_lv_nmos w=1.8u l=22.5u $ 0.8 of the sense current, takes 80 na from xn4 at rest
-xn8 d3 d2 vss vss sg13_lv_nmos w=1.8u l=22.5u $ same as xn7 on the other side
+xn1 d1 d1 vss vss sg13_lv_nmos w=2u l=16u $ 100 na diode, w/l scaled down with xn3
+xn2 d2 d2 vss vss sg13_lv_nmos w=2u l=16u $ same as xn1
+xn7 d4 d1 vss vss sg13_lv_nmos w=1.6u l=16u $ 0.8 of the sense current, takes 80 na from xn4 at rest
+xn8 d3 d2 vss vss sg13_lv_nmos w=1.6u l=16u $ same as xn7 on the other side
 
 * main diodes
-xn3 d3 d3 vss vss sg13_lv_nmos w=4.5u l=22.5u $ 120 na left after the sink, w/l of 0.2 keeps v_gs above 4 kt/q, 100 um2 holds the offset at its lower gm/i
-xn4 d4 d4 vss vss sg13_lv_nmos w=4.5u l=22.5u $ same as xn3
+xn3 d3 d3 vss vss sg13_lv_nmos w=4u l=16u $ 120 na left after the sink, w/l of 0.2 keeps v_gs above 4 kt/q, 100 um2 holds the offset at its lower gm/i
+xn4 d4 d4 vss vss sg13_lv_nmos w=4u l=16u $ same as xn3
 
 * output mirrors, wide-swing cascodes
-xn5 n5 d3 vss vss sg13_lv_nmos w=4.5u l=22.5u $ 1:1 copy of xn3
+xn5 n5 d3 vss vss sg13_lv_nmos w=4u l=16u $ 1:1 copy of xn3
 xn5c a vbnc n5 vss sg13_lv_nmos w=12u l=2u ng=6 $ six cascode units for 120 na
-xn6 n6 d4 vss vss sg13_lv_nmos w=4.5u l=22.5u $ 1:1 copy of xn4
+xn6 n6 d4 vss vss sg13_lv_nmos w=4u l=16u $ 1:1 copy of xn4
 xn6c out vbnc n6 vss sg13_lv_nmos w=12u l=2u ng=6 $ six cascode units
 xp6 p6 a vdd vdd sg13_lv_pmos w=48u l=10u ng=8 $ 480 um2, this mirror led the flicker noise at 120 um2
 xp6c a vbpc p6 vdd sg13_lv_pmos w=48u l=2u ng=6 $ six cascode units
