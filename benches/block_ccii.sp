@@ -102,6 +102,11 @@ echo "alpha = $&alpha"
 echo "beta = $&beta"
 echo "gmx_us = $&gmx_us"
 
+* share of the gate swing that reaches the nmos gates, above the dc path's corner
+ac lin 1 20k 20k
+let gn_coupling = mag(v(xccii.gn)/v(g))
+echo "gn_coupling = $&gn_coupling"
+
 * x output impedance, current into x with y held
 alter @vy[acmag] = 0
 alter @ixinject[acmag] = 1
