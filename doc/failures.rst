@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry names the failing case, its cause and the fix that is now in the cells. The figures
-come from ``signoff sim`` runs of the benches named, on the schematic.
+Each entry names the failing case, its cause and the fix that was taken. Where a later entry
+replaced a fix, the earlier entry says so. The figures come from ``signoff sim`` runs of the
+benches named, on the schematic.
 
 Z output resistance of the first inverter
 -----------------------------------------
@@ -33,14 +34,66 @@ The same loss of compliance remains at 70 C with the rails at +-0.325 V. With th
 mid-supply the NMOS half of each inverter runs at 0.33 V to 0.4 V of gate drive, well above its
 threshold when hot, so its saturation voltage is 0.2 V to 0.25 V whatever the self-cascode
 ratio. THD at ff, +-0.325 V, 70 C is -36.9 dB and the beat error 10.5 % (``thd_hot_low`` and
-``function_hot_low``, open in the pending list). At tt and 70 C, 5 of 30 mismatch samples give
-THD under -40 dB, the worst -38.0 dB (``make hot-mismatch``). These were tried and not kept:
+``function_hot_low``). At tt and 70 C, 5 of 30 mismatch samples gave THD above -40 dB, the
+worst -38.0 dB. These were tried and not kept:
 
 * a symmetric Z divider (centre 0 V), 1 dB to 7 dB worse at every hot case;
 * inverters of twice the size, 1.5 dB better at the crossing and 1.5 dB worse at fast_hot;
 * a 160 nA to 200 nA ceiling with NMOS halves four to eight times wider, which pushes the
   trip point toward the OTA's lower output limit at fast_hot (slew 11 V/ms to 25 V/ms, THD
   -39.5 dB to -48 dB there).
+
+The headers were later removed, together with the rail-set rest current (see Class AB of the
+CCII).
+
+Class AB of the CCII
+--------------------
+
+With both gates of each inverter on g, the rest current was set by the rails, the process and
+the temperature (23 nA to 38 nA at slow_cold, 122 nA to 137 nA at ss, +-0.4 V, 0 C), and only
+the header bounded it. A header idling at V_SD in weak inversion cannot pass more than
+I_rest/(1 - exp(-V_SD/U_T)), so at fast_hot, where it set the current, the CCII was class A
+(gm_X 2.3 uS to 2.9 uS, slew 31.7 V/ms as the settling of a 28.8 kHz loop), and at tt its
+ceiling was about twice the rest current. The same spread caused the THD miss at 70 C with the
+rails at +-0.325 V and the 42.8 deg common-mode margin at ss, +-0.4 V, 0 C with wcs passives.
+
+The NMOS gates of both inverters of a CCII now share one node, gn. A 1 pF capacitor couples
+g into gn, and a MOS pass device in weak inversion holds gn at the gate of a replica finger of
+the inverter NMOS, fed by one PMOS bias unit. The pass device's gate is set by a diode of its
+own size at 3 nA, so at rest it conducts U_T/3 nA, about 8 MOhm, at every corner. Below a few
+kHz the NMOS halves carry six times the replica current, 140 nA, and the PMOS halves on g
+carry the rest current plus the X current. Above that, gn follows a third of the swing of g
+and both halves drive. The trip point is now vdd less the PMOS V_SG at the rest current, from
+-70 mV at slow_cold to +156 mV at fast_hot, inside the OTA's output range at each corner
+(``block_ccii``, ``block_ota``). Attempts, in order:
+
+#. Rest current 160 nA, NMOS self-cascode of w/l 0.67 under eight times that w/l. The Z output
+   resistance was 37.5 MOhm and the gain 19.57 dB at tt (``block_ccii``, ``ac``). In weak
+   inversion a self-cascode multiplies the upper device's r_o by about its w/l ratio over n,
+   and this kit's short NMOS has little r_o, so the ratio had to reach about 50.
+#. NMOS lower device of eight 1 um by 24 um fingers under 64 um by 4 um, PMOS 16 um by 6 um
+   under 32 um by 1.5 um, Z divider centred at 41 mV. THD was -45.1 dB at ff, +-0.325 V, 70 C
+   and -41.7 dB on the worst of 30 samples at tt, 70 C (sample 2), against -36.9 dB and
+   -38.0 dB before. The Z node that swings up reached 166 mV, 159 mV under vdd, where the PMOS
+   self-cascode's output resistance has fallen from above 1 GOhm at 0.3 V of V_SD to about
+   20 MOhm.
+#. The Z divider centred at 8 mV (21 and 22 units to the rails, Thevenin 10.74 units), the
+   rest current at 140 nA (six fingers) and the PMOS at 24 um by 6 um under 48 um by 3 um.
+   THD is -52.0 dB at ff, +-0.325 V, 70 C, -63.1 dB at slow_cold and -49.5 dB on the worst
+   sample at tt, 70 C. A centre of 24 mV gave -48.4 dB and -44.7 dB.
+
+The pass device first ran at 1.2 nA (1 um by 16 um feed). During the 10 ms supply ramp the
+coupling capacitor's charging current then held gn 1.6 mV off the replica until the ramp ended,
+and the start-up bench, which bands gn against the replica at 1.5 mV, gave 1016 us at ss,
++-0.4 V, 0 C (wcs). At 3 nA the offset during the ramp is under 1 mV and start-up is within
+220 us there. The shorter time constant of gn costs pull-down current on fast edges, which is
+what the class AB row measures.
+
+A 1.5 pF Miller capacitor raised the fast_hot slew from 28.4 V/ms to 33.7 V/ms with the old
+OTA mirrors. With the mirrors of the bias rework (w/l 0.2 at 101 um2) the common-mode X loop
+then had 47.7 deg at fast_hot (``loop``, cm_0mv). The capacitor is back at 1.9 pF, and the
+OTA's NMOS mirrors are 4 um by 16 um (w/l 0.25, 64 um2), which gives 55.7 deg at fast_hot and
+61.8 deg at slow_cold. Smaller mirrors raise the offset (see Offset after the mirror change).
 
 Noise from the OTA output mirror
 --------------------------------
@@ -58,8 +111,8 @@ Common-mode phase margin at fast_hot
 
 With a 490 kOhm nulling resistor the common-mode X loop had 50 deg of phase margin at fast_hot
 (``loop``, Tian probe). The zero of the Miller branch sat above the common-mode crossover. A
-1.6 MOhm nulling resistor moves it below, and the worst margin of the four probe cases is now
-70.9 deg at fast_hot.
+1.6 MOhm nulling resistor moves it below. The worst margin of the four probe cases was then
+65.5 deg at fast_hot (``signoff run``).
 
 Buffer gain
 -----------
