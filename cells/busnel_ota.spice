@@ -12,13 +12,13 @@ xp1 d1 vbg cs inn sg13_lv_pmos w=25u l=10u ng=5 $ half the main current, same de
 xp2 d2 vbg cs inp sg13_lv_pmos w=25u l=10u ng=5 $ same as xp1
 
 * sense diodes and cross-coupled sinks
-xn1 d1 d1 vss vss sg13_lv_nmos w=2u l=16u $ 100 na diode, w/l scaled down with xn3
-xn2 d2 d2 vss vss sg13_lv_nmos w=2u l=16u $ same as xn1
-xn7 d4 d1 vss vss sg13_lv_nmos w=1.6u l=16u $ 0.8 of the sense current, takes 80 na from xn4 at rest
-xn8 d3 d2 vss vss sg13_lv_nmos w=1.6u l=16u $ same as xn7 on the other side
+xn1 d1 d1 vss vss sg13_lv_nmos w=3.5u l=28u $ 100 na diode, 98 um2 because the sense mirrors led the offset at 32 um2
+xn2 d2 d2 vss vss sg13_lv_nmos w=3.5u l=28u $ same as xn1
+xn7 d4 d1 vss vss sg13_lv_nmos w=2.8u l=28u $ 0.8 of the sense current, takes 80 na from xn4 at rest
+xn8 d3 d2 vss vss sg13_lv_nmos w=2.8u l=28u $ same as xn7 on the other side
 
 * main diodes
-xn3 d3 d3 vss vss sg13_lv_nmos w=4u l=16u $ 120 na left after the sink, w/l of 0.2 keeps v_gs above 4 kt/q, 100 um2 holds the offset at its lower gm/i
+xn3 d3 d3 vss vss sg13_lv_nmos w=4u l=16u $ 120 na left after the sink, w/l of 0.25 keeps v_gs above 4 kt/q at fast_hot, 64 um2 keeps the mirror pole
 xn4 d4 d4 vss vss sg13_lv_nmos w=4u l=16u $ same as xn3
 
 * output mirrors, wide-swing cascodes
