@@ -95,6 +95,16 @@ then had 47.7 deg at fast_hot (``loop``, cm_0mv). The capacitor is back at 1.9 p
 OTA's NMOS mirrors are 4 um by 16 um (w/l 0.25, 64 um2), which gives 55.7 deg at fast_hot and
 61.8 deg at slow_cold. Smaller mirrors raise the offset (see Offset after the mirror change).
 
+Offset after the mirror change
+------------------------------
+
+With the OTA's main NMOS mirrors at 64 um2 and the sense diodes and cross-coupled sinks scaled
+with them (32 um2 and 26 um2), the offset over 30 samples at tt was -10.8 mV to 11.7 mV (mean
+and three sigma, ``offset``) against the stretch row's 10 mV. The sense mirrors led it, because
+their mismatch moves the current taken from the main diodes. At twice their area the offset was
+-9.3 mV to 9.9 mV, and at three times (98 um2 and 78 um2, kept) it is -8.7 mV to 9.2 mV. The
+common-mode X loop margin at fast_hot falls from 55.7 deg to 54.2 deg with them.
+
 Noise from the OTA output mirror
 --------------------------------
 
