@@ -144,13 +144,12 @@ most 46 uVrms, start-up within 63 us) and found the two cases below.
 The same reading noted that power at tt rises to 3.07 uW at +-0.4 V (3.28 uW at 70 C). The
 power row is judged at the typical corner, +-0.35 V and 27 C, where it is 2.33 uW.
 
-Buffer isolation and test items
--------------------------------
-Review of the bias
-------------------
+Review of the first cut
+-----------------------
 
-A later review of the bias found the two cases below. Figures in the last column are from the
-schematic at tt, slow_cold and fast_hot.
+The landed first cut was read with its run logs, one operating point was taken at each corner,
+and the row benches were run once at twelve crossings. The cases below were found, and each
+has its fix and the run that covers it. Figures in the last column are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -161,21 +160,34 @@ schematic at tt, slow_cold and fast_hot.
      - severity
      - fix
      - covered by
-   * - D6
-     - The buffer's follower sits in an isolated p-well with its bulk on its output, but the
-       schematic had no isolation junction, so the capacitance from each output to vdd was
-       not simulated.
-     - optimistic slew and bandwidth
-     - One isolbox in busnel_buffer, sized for the drawn 28-finger follower at 43.3 um by
-       14.6 um, 0.47 pF from out to vdd at tt. Rising slew at tt falls from 62.4 V/ms to
-       60.3 V/ms.
-     - ``block_buffer`` and ``slew`` at the three corners, ``make crossings``
-   * - D8
-     - The ngspice tests in tests/test_measure.py and tests/test_ecg.py were skipped on a
-       machine without ngspice, so pytest passed without running them.
-     - a check passes unrun
-     - The tests fail when ngspice is missing, and their ngspice runs have no time limit.
-     - ``python3 -m pytest -q tests``, which fails three tests with ngspice off the PATH
+   * - D1
+     - At ff, +-0.325 V, 70 C (bcs) THD was -36.9 dB and the beat error 10.5 %, and 5 of 30
+       mismatch samples at tt, 70 C gave THD above -40 dB (worst -38.0 dB). At the +25 mV peak
+       z2 sat 236 mV above vss while the lower NMOS pair (251 nA) held its drain 217 mV above
+       vss, so the drain-side device had 19 mV against a V_DSsat of 125 mV.
+     - fails THD and function at crossings
+     - The inverters' rest current comes from the reference (140 nA at every corner), the
+       NMOS self-cascode has a 48:1 ratio for r_z, and the Z dividers are centred at 8 mV.
+     - project rows ``thd_hot_low``, ``function_hot_low`` and ``thd_hot_mismatch`` (30
+       samples at tt, 70 C), ``make crossings``
+   * - D2
+     - At fast_hot each PMOS header was saturated and fixed the inverter current at 270 nA,
+       which was also the most that the pull-up could give, so the CCII was class A (gm_X 2.3
+       uS to 2.9 uS, alpha 0.983). At tt the header's ceiling was about twice the rest current.
+     - CCII not class AB, slew by small-signal settling
+     - Headers removed. The NMOS gates of both inverters share a quasi-floating node, coupled
+       from g by 1 pF and held at a replica finger's gate through a MOS pass device in weak
+       inversion, so the rest current is set by the reference and neither half has a ceiling.
+     - ``block_ccii`` rest currents and pull-up and pull-down currents, project row
+       ``ccii_class_ab`` (ratio at least 3 at every corner)
+   * - D3
+     - At ss, +-0.4 V, 0 C with wcs rhigh the common-mode X loop had 42.8 deg of phase margin
+       (crossover 254 kHz, gain margin 5.9 dB), because the inverters drew 122 nA to 137 nA
+       there against 23 nA to 38 nA at slow_cold.
+     - fails stability at a crossing
+     - The rest current no longer follows the supply, and the OTA's mirrors were resized with
+       the Miller capacitor held at 1.9 pF.
+     - project row ``stability_cold_high`` (slow_cold at +-0.4 V), ``loop`` at every crossing
    * - D4
      - At fast_hot the wide-swing reference leaves saturation (xnr at 84 mV of V_DS against a
        V_DSsat of 124 mV, its cascode at 8 mV) and the OTA's NMOS diodes sit at 56 mV. The
@@ -196,4 +208,26 @@ schematic at tt, slow_cold and fast_hot.
        mode.
      - ``loop`` cases vbg_cm_m50mv, vbg_cm_0mv and vbg_cm_p50mv under the locked stability row
        (66.1 deg to 73.3 deg), ``startup`` for vbg against cm
-
+   * - D6
+     - The buffer's follower sits in an isolated p-well with its bulk on its output, but the
+       schematic had no isolation junction, so the capacitance from each output to vdd was
+       not simulated.
+     - optimistic slew and bandwidth
+     - One isolbox in busnel_buffer, sized for the drawn 28-finger follower at 43.3 um by
+       14.6 um, 0.47 pF from out to vdd at tt. Rising slew at tt falls from 62.4 V/ms to
+       60.3 V/ms.
+     - ``block_buffer`` and ``slew`` at the three corners, ``make crossings``
+   * - D7
+     - The pending list said "THD on mismatch samples at tt, 70 C under -40 dB", which reads as
+       met. The failure notes gave the worst margin as 70.9 deg where the run gave 65.5 deg.
+       Three size comments disagreed with the operating point (xpxa, xsink, the header).
+     - documents that the runs do not bear out
+     - The wording and figures were corrected, and each comment's figure was read from the
+       operating point at tt.
+     - the documents and cells themselves
+   * - D8
+     - The ngspice tests in tests/test_measure.py and tests/test_ecg.py were skipped on a
+       machine without ngspice, so pytest passed without running them.
+     - a check passes unrun
+     - The tests fail when ngspice is missing, and their ngspice runs have no time limit.
+     - ``python3 -m pytest -q tests``, which fails three tests with ngspice off the PATH
