@@ -15,10 +15,11 @@ xcm3 cmr gnd cap_cmim w=71u l=71u
 xcm4 cmr gnd cap_cmim w=71u l=71u
 
 * z loads, a divider to each rail per side
-* each pair is 10.6 units to about 41 mv, so the gain holds 20 db with the buffer's 0.95
+* each pair is 10.7 units to 8 mv, the middle of the inverters' compliance at 70 c and +-0.325 v,
+* and the gain holds 20 db with the buffer's 0.95
 * a shared reference would move both z nodes with their summed offset current
-xrt1 z1 vdd vss rhigh w=0.5u l=77u b=20 $ 19 segments
-xrb1 z1 vss vss rhigh w=0.5u l=77u b=21 $ 24 segments
+xrt1 z1 vdd vss rhigh w=0.5u l=77u b=20 $ 21 segments
+xrb1 z1 vss vss rhigh w=0.5u l=77u b=21 $ 22 segments
 xrt2 z2 vdd vss rhigh w=0.5u l=77u b=20
 xrb2 z2 vss vss rhigh w=0.5u l=77u b=21
 
