@@ -13,8 +13,8 @@ xbias iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
 xota1 fb1 0 g1 vbp vbnc vbpc vbg vdd vss busnel_ota
 xccii1 g1 x1 z1 vbp vdd vss busnel_ccii
 rx1 x1 0 250k
-rz1 z1 zth 2.65meg
-vzth zth 0 dc 41m
+rz1 z1 zth 2.69meg
+vzth zth 0 dc 8m
 lfb1 x1 fb1 1g
 
 * test copy, output held at that operating point, own supply for its current
@@ -26,7 +26,7 @@ vhold g2 0 dc 0
 * load copy, inverter gates and miller capacitor with x held
 xccii3 g3 x3 z3 vbp vdd vss busnel_ccii
 vx3 x3 0 dc 0
-rz3 z3 zth 2.65meg
+rz3 z3 zth 2.69meg
 vg3 g3 0 dc 0 ac 1
 
 .control
