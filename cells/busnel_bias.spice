@@ -45,14 +45,17 @@ xp5 s vbp vdd vdd sg13_lv_pmos w=4u l=4u $ pmos unit, the replica's 20 na
 xp6 s vbp p6 vdd sg13_lv_pmos w=4u l=4u $ three units in series, 6.7 na for the follower
 xp7 p6 vbp p7 vdd sg13_lv_pmos w=4u l=4u $ as xp6
 xp8 p7 vbp vdd vdd sg13_lv_pmos w=4u l=4u $ as xp6
-xf fd cm s cm sg13_lv_pmos w=200u l=1u ng=20 $ w/l of 200 sets vfwd, short l keeps w and its drain leakage down
+xf fd cm s cm sg13_lv_pmos w=100u l=1u ng=10 $ w/l of 100 lifts vfwd, so the two sinks under s keep room when hot; short l keeps w and its drain leakage down
 xfs1 fd vbn fs1 vss sg13_lv_nmos w=1.25u l=4u $ three in series, widened for 6.9 na at the low v_ds of the stack
 xfs2 fs1 vbn fs2 vss sg13_lv_nmos w=1.25u l=4u $ as xfs1
 xfs3 fs2 vbn vss vss sg13_lv_nmos w=1.25u l=4u $ as xfs1
-xr vbgi vbgi s cm sg13_lv_pmos w=5u l=10u $ input device density at 20 na
+* the replica runs at twice the input devices' density, so the ota's common source sits
+* u_t ln 2 below s and the tail keeps the room that the denser follower takes
+xr1 r vbgi s cm sg13_lv_pmos w=10u l=5u $ two input fingers in series, 20 na
+xr2 vbgi vbgi r cm sg13_lv_pmos w=10u l=5u $ as xr1
 
 * replica sink
-* vbg sits under 0.1 v above vss at low cm, too little for a saturated sink. the follower's
+* when hot, vbg sits under 0.1 v above vss at low cm, too little for a saturated sink. the follower's
 * drain sets the gate of xx1 and xx2 instead, so the replica carries the rest of the 26.7 na.
 * fd and fg are joined one level up, where the loop can be broken for its margin.
 xx1 vbgi fg x1 vss sg13_lv_nmos w=1u l=4u $ two units in series lift fd for the follower's sink

@@ -4,12 +4,12 @@
 xp0 cs vbp vdd vdd sg13_lv_pmos w=120u l=4u ng=30 $ 30 bias units, 600 na, no cascode so cs keeps its headroom at slow_cold
 
 * main pair, bulk driven, gates on the replica voltage
-xp3 d3 vbg cs inn sg13_lv_pmos w=50u l=10u ng=5 $ 200 na at the replica density, 500 um2 for flicker noise and offset
-xp4 d4 vbg cs inp sg13_lv_pmos w=50u l=10u ng=5 $ same as xp3, shares the inp well with xp2
+xp3 d3 vbg cs inn sg13_lv_pmos w=100u l=5u ng=10 $ 200 na, 500 um2 for flicker noise and offset, w/l of 20 keeps vbg off vss when hot
+xp4 d4 vbg cs inp sg13_lv_pmos w=100u l=5u ng=10 $ same as xp3, shares the inp well with xp2
 
 * sense pair
-xp1 d1 vbg cs inn sg13_lv_pmos w=25u l=10u ng=5 $ half the main current, same density
-xp2 d2 vbg cs inp sg13_lv_pmos w=25u l=10u ng=5 $ same as xp1
+xp1 d1 vbg cs inn sg13_lv_pmos w=50u l=5u ng=5 $ half the main current, same fingers, since narrower ones carry more at this length
+xp2 d2 vbg cs inp sg13_lv_pmos w=50u l=5u ng=5 $ same as xp1
 
 * sense diodes and cross-coupled sinks
 xn1 d1 d1 vss vss sg13_lv_nmos w=2u l=16u $ 100 na diode, w/l scaled down with xn3
@@ -31,9 +31,9 @@ xp6c a vbpc p6 vdd sg13_lv_pmos w=48u l=2u ng=6 $ six cascode units
 xp7 p7 a vdd vdd sg13_lv_pmos w=48u l=10u ng=8 $ same as xp6
 xp7c out vbpc p7 vdd sg13_lv_pmos w=48u l=2u ng=6 $ six cascode units
 
-* n-well of each input to substrate, about 840 um2 and 150 um of edge, estimated until extraction
-xwn inn vss cparasitic c=130f
-xwp inp vss cparasitic c=130f
+* n-well of each input to substrate, about 900 um2 and 160 um of edge, estimated until extraction
+xwn inn vss cparasitic c=140f
+xwp inp vss cparasitic c=140f
 
 * wire load estimates
 xcw1 cs vss cparasitic c=10f
