@@ -165,6 +165,15 @@ while index < length(copy_errors)
 end
 echo "copy_error_pct = $&worst"
 
+* ota tail and inputs at the top of the common-mode range
+alter vcm dc = 0.06
+op
+foreach device xp0 xp3 xp1
+  let margin = (@n.xota.{$device}.nsg13_lv_pmos[vds]-@n.xota.{$device}.nsg13_lv_pmos[vdss])*1e3
+  echo "margin_top_ota_{$device}_mv = $&margin"
+end
+alter vcm dc = 0
+
 * common-mode tracking
 dc vcm -0.07 0.07 0.002
 let dcm = deriv(v(cm))
