@@ -136,10 +136,14 @@ most 46 uVrms, start-up within 63 us) and found the two cases below.
    * - F2
      - At ff, +-0.325 V, 70 C the forward bias V_fwd is about -20 mV, so vbg sits only 67 mV
        above vss at cm = 0 and the replica's sink leaves saturation below cm = -50 mV; vbg then
-       stops following cm.
+       stops following cm. The crossings showed the same at ss and tt on +-0.325 V and 70 C.
      - weakens CMRR at large common mode
-     - Open, with the crossings: the replica sink needs more room.
-     - crossing runs of ``block_bias`` (pending)
+     - Input devices at a quarter of the density at equal area, the follower at twice its
+       density and the replica at twice the input devices' density, so vbg sits about 50 mV
+       higher when hot while the OTA's common source stays where it was. The least slope is
+       0.974 at ``ff_325_hot``, against 0.527 before.
+     - project row ``vbg_tracking`` (fast_hot on +-0.325 V), ``block_bias`` at the three corners
+       and eleven crossings, ``loop`` vbg cases
 
 The same reading noted that power at tt rises to 3.07 uW at +-0.4 V (3.28 uW at 70 C). The
 power row is judged at the typical corner, +-0.35 V and 27 C, where it is 2.33 uW.

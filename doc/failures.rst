@@ -128,6 +128,7 @@ rails at +-0.325 V at every process, not only at ff. The least d(vbg)/d(cm) over
 to +60 mV is 0.493 at ``ss_325_hot``, 0.495 at ``tt_325_hot`` and 0.482 at ``ff_325_hot``,
 against 0.988 or more at the other eight crossings. This is the open item F2 of the design
 review, now seen at ss and tt as well.
+
 Bias copies at fast_hot
 -----------------------
 
@@ -270,3 +271,76 @@ Its three devices are now 1.25 um wide, for 6.9 nA at tt. At that crossing V_fwd
 the lowest d(vbg)/d(cm) between -60 mV and +60 mV is 0.53, against -20 mV and 0.48 before
 (``block_bias`` with ``--at vdd=0.325 --at vss=-0.325``).
 
+vbg at 70 C on the lowest rails
+-------------------------------
+
+With the rails at +-0.325 V and 70 C, vbg stopped following cm at the low end of the range. The
+least d(vbg)/d(cm) between -60 mV and +60 mV was 0.715 at ``ss_325_hot``, 0.629 at
+``tt_325_hot`` and 0.527 at ``ff_325_hot`` (``block_bias``, commit 12fbc47). In weak inversion
+vbg - cm is set by the density ratio of the replica to the follower, about 1160, and comes to n
+U_T ln 1160, 257 mV when hot. At ``ff_325_hot`` vbg was 68 mV above vss at cm = 0 and 14 mV at
+cm = -60 mV (on a scratch copy of the bench's circuit), so the replica's sink ran deep in
+triode. The follower was short of room as well. V_fwd was -20 mV to -24 mV, so s sat only about
+241 mV above vss at cm = -60 mV, which had to hold the follower and its sink, each near 120 mV
+of V_DSsat when hot.
+
+The input devices are now at a quarter of their former density at equal area (main pair ten 10
+um by 5 um fingers, sense pair five), which lifts vbg by n U_T ln 4, about 50 mV when hot. The
+follower is at twice its former density (W/L 100), which lifts V_fwd by U_T ln 2. The replica
+is two input fingers in series, twice the input devices' density, so the OTA's common source
+sits U_T ln 2 below s and the tail keeps its room: at cm = +60 mV the tail is 15.6 mV above its
+V_DSsat at slow_cold (14.1 mV before) and 94.5 mV at ``ss_400_cold_wcs`` (92.9 mV), with the
+input devices 168 mV or more above theirs (``block_bias``, ``margin_top_ota_*``). The project
+row ``vbg_tracking`` holds the slope at fast_hot on +-0.325 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner or crossing
+     - before
+     - after
+   * - ``ss_325_hot``
+     - 0.715
+     - 0.986
+   * - ``tt_325_hot``
+     - 0.629
+     - 0.984
+   * - ``ff_325_hot``
+     - 0.527
+     - 0.974
+   * - tt, slow_cold, fast_hot and the other eight crossings
+     - 0.986 to 1.011
+     - 0.994 to 1.026
+
+The highest slope, 1.026 at slow_cold, comes from the top of the range, where xp5, the
+replica's current source, reaches its V_DSsat under the higher s. The replica loop keeps 63 deg
+to 75 deg of margin at the three corners and at ``ss_400_cold_wcs``, ``ss_325_hot``,
+``tt_325_hot`` and ``ff_325_hot`` (``loop``, vbg cases), and start-up settles in 164 us to 345
+us (``startup``).
+
+The lower density moves the input devices from moderate toward weak inversion, so the OTA's
+transconductance rises from 1.41 uS to 1.61 uS at tt and from 1.50 uS to 1.73 uS at slow_cold
+(``block_ota``). The same density at L = 10 um and four times the area gives 1.71 uS at
+slow_cold, so the rise does not come from the shorter length. Noise falls from 40.7 uVrms to
+37.3 uVrms at tt and bandwidth and slew rise, but the common-mode X loop at slow_cold loses
+about 11 deg: 50.9 deg against 61.8 deg (case cm_10mv), and 50.1 deg against 61.0 deg on +-0.4
+V (``loop``). The X loop's compensation is in busnel_ccii. Offset over 30 samples at tt is
+-10.1 mV to 9.6 mV at three sigma (-10.8 mV to 11.7 mV before) and the worst CMRR 78.9 dB (77.1
+dB before).
+
+These were tried on a scratch copy of the ``block_bias`` circuit at ``ff_325_hot`` and not
+kept:
+
+* the input devices at a quarter of the density with the follower unchanged, 0.956, because the
+  follower then ran 2 mV under its V_DSsat at cm = -60 mV. The main pair was in 20 um fingers
+  and the sense pair in 10 um ones, and the narrower fingers took more than their share, leaving
+  the main pair at 187 nA instead of 200 nA;
+* the input devices at L = 3 um (an eleventh of the density) with the follower unchanged, 0.972,
+  with the sense pair taking most of the tail and the main pair left at 73 nA;
+* one replica sink unit instead of two in series, 0.969, and three in series, 0.965;
+* the follower at W/L 60 and the replica at three times the input density, 0.980, which puts
+  xp5 12 mV into triode at slow_cold and cm = +60 mV.
+
+Note that at ``ff_325_hot`` the OTA's main pair leaves saturation below a common mode of about
+-50 mV (20 mV under V_DSsat at -60 mV on the scratch copy, 15 mV before the change). No bench
+prints that margin yet.
