@@ -29,6 +29,6 @@ xnrd gr gr gb vss sg13_lv_nmos w=1u l=10u $ weak inversion at 3 na
 xnps gb gr gn vss sg13_lv_nmos w=1u l=10u $ same size and bias as xnrd
 
 * miller compensation with nulling resistor
-xcc g cn cap_cmim w=36u l=36u $ 1.9 pf
-xrn cn x vss rhigh w=0.5u l=500u $ about 1.6 mohm
+xcc g cn cap_cmim w=39u l=39u $ 2.2 pf
+xrn cn x vss rhigh w=0.5u l=400u $ about 1.3 mohm
 .ends busnel_ccii
