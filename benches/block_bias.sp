@@ -22,7 +22,7 @@ vcm cmi 0 0
 rcm cmi cm 125k
 ccm cm 0 30p
 
-xdut iref cm vbn vbnc vbp vbpc vbg fd fd vdd vssb busnel_bias
+xdut iref iref cm vbn vbnc vbp vbpc vbg fd fd vdd vssb busnel_bias
 
 * loads
 xlp vdd vbp vdd vdd sg13_lv_pmos w=192u l=4u ng=24
@@ -62,7 +62,7 @@ vtp tpm 0 0
 xota cm cm oout vbp vbnc vbpc vbg vdd vss busnel_ota
 vout oout 0 0
 vbufd vdd bufd 0
-vz zin 0 {(24*vdd+19*vss)/43}
+vz zin 0 {(22*vdd+21*vss)/43}
 xbuf zin bout vbn bufd vss busnel_buffer
 xfeed feedd vbp vdd vdd sg13_lv_pmos w=4u l=4u
 vfeed feedd 0 0

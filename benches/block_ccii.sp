@@ -7,7 +7,7 @@ rref vdd iref 1g
 cref vdd iref 1p
 vcm cmsrc 0 dc 0
 rcm cmsrc cm 125k
-xbias iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
+xbias iref iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
 
 * ccii+ under test: y driven, x into half of r_g, z held at the divider level
 vy y ystep dc 0 ac 1
@@ -79,6 +79,20 @@ if ratio_down < ratio_up
 end
 echo "pullup_na = $&pullup_na"
 echo "pulldown_na = $&pulldown_na"
+
+* drive held at the end of each step, after gn has returned to the replica
+let up_end = 0
+let down_end = 0
+meas tran up_end avg iload from=280u to=300u
+meas tran down_end avg iload from=480u to=500u
+let held_up_na = up_end
+let held_down_na = -down_end
+if held_up_na <= 0 | held_down_na <= 0
+  echo "error: no held drive into the load"
+  quit 1
+end
+echo "held_up_na = $&held_up_na"
+echo "held_down_na = $&held_down_na"
 echo "classab_ratio = $&classab_ratio"
 
 * gate drive for about 50 na each way through the load

@@ -7,7 +7,7 @@ rref vdd iref 1g
 cref vdd iref 1p
 vcm cmsrc 0 dc 0
 rcm cmsrc cm 125k
-xbias iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
+xbias iref iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
 
 * balanced copy, x loop closed at dc only, gives the operating point
 xota1 fb1 0 g1 vbp vbnc vbpc vbg vdd vss busnel_ota

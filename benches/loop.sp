@@ -1,8 +1,8 @@
-busnel loop bench: both x loops broken at the ota input and the vbg replica loop at the follower drain, tian double injection
+busnel loop bench: both x loops broken at the ota input, the vbg replica loop at the follower drain and the reference loop at its amplifier, tian double injection
 .include $ROOT/benches/fixture.spice
 
 * copies of busnel_cfoa and busnel_ia with the ota's x input brought out as fb and the bias's
-* follower drain and replica sink gate as fd and fg; tests/test_loop_copy.py holds them equal to
+* follower drain and replica sink gate as fd and fg, and its amplifier input as ri; tests/test_loop_copy.py holds them equal to
 * the cells apart from that
 .subckt loop_cfoa y x fb z w vbn vbnc vbp vbpc vbg vdd vss
 xota fb y g vbp vbnc vbpc vbg vdd vss busnel_ota
@@ -13,8 +13,8 @@ xcwx x vss cparasitic c=30f
 xcwz z vss cparasitic c=20f
 .ends loop_cfoa
 
-.subckt loop_ia inp inn outp outn iref gnd vdd vss x1 fb1 x2 fb2 fd fg
-xbias iref cm vbn vbnc vbp vbpc vbg fd fg vdd vss busnel_bias
+.subckt loop_ia inp inn outp outn iref gnd vdd vss x1 fb1 x2 fb2 fd fg ri
+xbias iref ri cm vbn vbnc vbp vbpc vbg fd fg vdd vss busnel_bias
 xcfoa1 inp x1 fb1 z1 outp vbn vbnc vbp vbpc vbg vdd vss loop_cfoa
 xcfoa2 inn x2 fb2 z2 outn vbn vbnc vbp vbpc vbg vdd vss loop_cfoa
 xrg1 x1 cm vss rhigh w=0.5u l=77u
@@ -41,7 +41,7 @@ vss_source vss 0 dc {vss}
 vbody_p ep 0 dc 0
 vbody_n en 0 dc 0
 xfix ep en inp inn iref outp outn vdd 0 busnel_fixture residual=0
-x1 inp inn outp outn iref 0 vdd vss x1 fb1 x2 fb2 fd fg loop_ia
+x1 inp inn outp outn iref 0 vdd vss x1 fb1 x2 fb2 fd fg ri loop_ia
 
 * probes, plus node on the ota side and on the replica sink side
 vprobe1 fb1 x1 dc 0 ac 0
@@ -50,6 +50,8 @@ iinject1 0 fb1 dc 0 ac 0
 iinject2 0 fb2 dc 0 ac 0
 vprobe3 fg fd dc 0 ac 0
 iinject3 0 fg dc 0 ac 0
+vprobe4 ri iref dc 0 ac 0
+iinject4 0 ri dc 0 ac 0
 
 .control
 set num_threads=1
@@ -62,6 +64,7 @@ echo "case cm_10mv" >> loop.cfg
 echo "case vbg_cm_m50mv" >> loop.cfg
 echo "case vbg_cm_0mv" >> loop.cfg
 echo "case vbg_cm_p50mv" >> loop.cfg
+echo "case reference" >> loop.cfg
 
 * antiphase drive probes the differential loop, in-phase drive the common-mode one
 foreach residual 0 10
@@ -129,6 +132,21 @@ foreach common -0.05 0 0.05
   wrdata loop_vbg_cm_{$level}mv_i.txt vx ix
   alter @iinject3[acmag] = 0
 end
+
+* reference amplifier loop, opened at the amplifier's input
+alter v.xfix.vresp dc = 0
+alter v.xfix.vresn dc = 0
+alter @vprobe4[acmag] = 1
+ac dec 20 1 10meg
+let vx = v(ri)
+let ix = i(vprobe4)
+wrdata loop_reference_v.txt vx ix
+alter @vprobe4[acmag] = 0
+alter @iinject4[acmag] = 1
+ac dec 20 1 10meg
+let vx = v(ri)
+let ix = i(vprobe4)
+wrdata loop_reference_i.txt vx ix
 .endc
 
 .end

@@ -1,5 +1,5 @@
 .subckt busnel_ia inp inn outp outn iref gnd vdd vss
-xbias iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
+xbias iref iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
 xcore inp inn x1 x2 z1 z2 outp outn vbn vbnc vbp vbpc vbg vdd vss busnel_core
 
 * gain resistor in two halves, midpoint on cm

@@ -49,15 +49,16 @@ def test_loop_ia_is_busnel_ia_with_probed_loops():
         cells.update(subcircuits(ROOT / f"cells/{name}.spice"))
     copy = subcircuits(ROOT / "benches/loop.sp")["loop_ia"]
     ia, core, bias = cells["busnel_ia"], cells["busnel_core"], cells["busnel_bias"]
-    assert copy["ports"] == ia["ports"] + ["x1", "fb1", "x2", "fb2", "fd", "fg"]
+    assert copy["ports"] == ia["ports"] + ["x1", "fb1", "x2", "fb2", "fd", "fg", "ri"]
 
-    # the bias instance joins fd and fg in the cell, the copy brings them out apart
+    # the bias instance joins fd to fg and ri to iref in the cell, the copy brings them out apart
     bias_line = next(line for line in ia["lines"] if line.endswith(" busnel_bias"))
     words = bias_line.split()
     nets = dict(zip(bias["ports"], words[1:-1]))
     assert nets["fd"] == nets["fg"], "busnel_ia no longer joins fd and fg"
+    assert nets["ri"] == nets["iref"], "busnel_ia no longer joins ri and iref"
     opened_bias = " ".join(
-        [words[0], *[port if port in ("fd", "fg") else nets[port] for port in bias["ports"]], words[-1]]
+        [words[0], *[port if port in ("fd", "fg", "ri") else nets[port] for port in bias["ports"]], words[-1]]
     )
 
     # the core instance opens into its two cfoas, each with its fb node
