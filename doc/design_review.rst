@@ -130,9 +130,10 @@ most 46 uVrms, start-up within 63 us) and found the two cases below.
        PMOS side above +0.13 V. THD is -36.9 dB and the beat error 10.5 %. At tt, 70 C, THD falls
        under -40 dB on some mismatch samples.
      - fails THD and function at crossings
-     - Open. A lower header ceiling with wider inverters recovers 2 dB to 4 dB at the crossing
-       but costs fast_hot THD and slew (down to 11 V/ms), so it was not kept.
-     - project rows ``thd_hot_low`` and ``function_hot_low`` (pending), ``make hot-mismatch``
+     - Mended with D1 and D2 below: rest current from the reference, NMOS self-cascode at
+       48:1, Z dividers centred at 8 mV. THD -52.1 dB and beat error 2.90 % at fast_hot on
+       +-0.325 V, -52.1 dB on the worst of 30 samples at tt, 70 C.
+     - project rows ``thd_hot_low``, ``function_hot_low`` and ``thd_hot_mismatch``
    * - F2
      - At ff, +-0.325 V, 70 C the forward bias V_fwd is about -20 mV, so vbg sits only 67 mV
        above vss at cm = 0 and the replica's sink leaves saturation below cm = -50 mV; vbg then
@@ -146,7 +147,9 @@ most 46 uVrms, start-up within 63 us) and found the two cases below.
        and eleven crossings, ``loop`` vbg cases
 
 The same reading noted that power at tt rises to 3.07 uW at +-0.4 V (3.28 uW at 70 C). The
-power row is judged at the typical corner, +-0.35 V and 27 C, where it is 2.33 uW.
+power row is judged at the typical corner, +-0.35 V and 27 C, where it was 2.33 uW. The Z
+dividers of R12 and C2 have since moved from +41 mV to +8 mV (see D1), and the headers of R3,
+R11 and R12 were removed (see D2).
 
 Review of the first cut
 -----------------------
@@ -235,3 +238,62 @@ has its fix and the run that covers it. Figures in the last column are from the 
      - a check passes unrun
      - The tests fail when ngspice is missing, and their ngspice runs have no time limit.
      - ``python3 -m pytest -q tests``, which fails three tests with ngspice off the PATH
+
+Review of the changed design
+----------------------------
+
+The changed cells and benches were read afresh against the specification by a reader that had
+not worked on them, who ran short simulations of its own at the corners and crossings and
+stopped at five findings. No binding row failed in those runs. Each finding was repaired before
+this revision, and the last column names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - With the OTA's NMOS mirrors cut to 64 um2 for the common-mode margin, the offset over
+       30 samples at tt was -10.8 mV to 11.7 mV against 10 mV, and the notes still gave the
+       earlier size and figure.
+     - stretch row missed and not written down
+     - The sense diodes and cross-coupled sinks, which led the offset, are at 98 um2 and 78 um2.
+       The offset is -8.9 mV to 8.5 mV, and the notes give the sizes as built.
+     - ``offset`` (stretch) in ``signoff run``
+   * - V2
+     - The class AB row reads a peak. After a 0.25 V step of y at fast_hot the pull-down falls
+       from 526 nA to 142 nA within 200 us, as gn returns to the replica, and on 30 samples the
+       peak ratio falls to 3.08.
+     - row overstates the drive
+     - The row is worded as the drive on fast edges, the bench also prints the drive held at
+       the end of each step (143 nA down at fast_hot against 139 nA of rest current), and a
+       second row holds the ratio on 30 samples at tt and fast_hot. In the ECG band the
+       pull-down is class A by design, and 140 nA of rest current covers the largest in-band X
+       current with margin.
+     - rows ``ccii_class_ab`` and ``ccii_class_ab_mismatch`` (3.18 at fast_hot, sample 14)
+   * - V3
+     - No bench showed the stability of the bias reference's amplifier loop.
+     - a required stability check missing
+     - The amplifier's input is the port ri of busnel_bias, joined to iref in busnel_ia and
+       opened by a Tian probe in the loop bench.
+     - ``loop`` case reference under the locked stability row, 75.0 deg to 81.7 deg at tt,
+       fast_hot and ``ff_400_cold_bcs``
+   * - V4
+     - The pending list still held thd_hot_low and function_hot_low as unmet although both
+       passed, so a regression would not have failed CI, and the crossings table and F1 came
+       from the previous design.
+     - met rows not gated
+     - Both rows and the crossings entry left the pending list, the crossings were run again
+       and the table regenerated, and F1 gives its outcome.
+     - ``signoff run``, ``make crossings``
+   * - V5
+     - After the Z dividers moved to +8 mV, the cell comment still gave 41 mV, and block_bias
+       drove the buffer and block_ota held Z at the old level, where the sink's copy error
+       reads -5.1 % instead of -6.7 % at fast_hot.
+     - benches measure another operating point
+     - Comments and both benches follow the divider.
+     - ``bias_copy`` (-6.7 % at fast_hot), ``block_ota``

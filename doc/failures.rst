@@ -177,8 +177,8 @@ wcs passives (``ss_400_cold_wcs``) the common-mode X loop has 42.7 deg of phase 
 and 44.4 deg at 10 mV of residual against 45 deg, with its crossover at 254 kHz and a gain
 margin of 5.9 dB (``loop``). With bcs passives at the same process, supply and temperature the
 crossover is 90 kHz and the margin 84.6 deg, and ``ff_400_cold_wcs`` gives 58.1 deg at 209 kHz,
-so the passive corner moves the common-mode crossover by almost a factor of three. The fix is
-open and falls to busnel_ccii's compensation.
+so the passive corner moves the common-mode crossover by almost a factor of three. After the
+CCII rework (see Class AB of the CCII) the same case has 62.3 deg (``stability_cold_high``).
 
 At ff, 70 C with the rails at +-0.325 V the THD row gives -36.9 dB and the beat row 10.5 % with
 bcs passives (``ff_325_hot``), as in the open rows. With wcs passives the same case is worse,

@@ -12,6 +12,9 @@ NMOS source follower. The OTA's inputs drive the n-wells of its input devices, w
 at vbg, a replica voltage that follows the input common mode. Sense pairs steer two
 cross-coupled current sinks, which take most of the quiescent current away from the main
 diodes and give it back during large signals.
+The inverters' NMOS gates share a node that g drives through a capacitor and that a replica of
+the inverter NMOS holds at DC, so the CCII's rest current is set by the 20 nA reference at
+every corner while both halves of each inverter drive fast edges.
 
 ```
  electrode p -- 1k -- 51k||47n -- 100n --+-- inp -- Y1 +---------+ W1 -- outp -- 10 pF
@@ -37,33 +40,49 @@ fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are over 30 fixed-seed mismatch sa
 
 | figure | limit | at tt | worst corner | source |
 |---|---|---|---|---|
-| differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.06 dB | 19.98 dB (fast_hot) | schematic |
-| -3 dB bandwidth into 10 pF | at least 1 kHz | 89.8 kHz | 28.8 kHz (fast_hot) | schematic |
-| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 37.7 uVrms | 44.4 uVrms (fast_hot) | schematic |
-| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 81.0 dB | | schematic |
-| THD, 15 mV peak on 10 mV residual | at most -40 dB | -55.5 dB | -53.3 dB (fast_hot) | schematic |
-| slew rate, rising and falling | at least 20 V/ms | 62.4 V/ms | 31.7 V/ms (fast_hot) | schematic |
-| power at rest | at most 3 uW | 2.33 uW | | schematic |
-| offset, mean and three sigma (stretch) | within 10 mV | -7.6 mV to 7.5 mV | | schematic |
-| ECG record error, four beats | at most 10 % | 1.05 % | | schematic |
-| ECG beat error with a common-mode step | at most 10 % | 1.04 % | 3.58 % (fast_hot) | schematic |
-| phase margin, both X loops, four probe cases | at least 45 deg | 88.9 deg | 65.5 deg (fast_hot) | schematic |
-| start-up settling, 10 us and 10 ms ramps | at most 1000 us | 59 us | 62 us (slow_cold) | schematic |
+| differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.17 dB | 20.15 dB (slow_cold) | schematic |
+| -3 dB bandwidth into 10 pF | at least 1 kHz | 63.4 kHz | 28.9 kHz (fast_hot) | schematic |
+| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 34.8 uVrms | 36.0 uVrms (fast_hot) | schematic |
+| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 81.9 dB | | schematic |
+| THD, 15 mV peak on 10 mV residual | at most -40 dB | -69.2 dB | -64.5 dB (fast_hot) | schematic |
+| slew rate, rising and falling | at least 20 V/ms | 49.9 V/ms | 31.6 V/ms (fast_hot) | schematic |
+| power at rest | at most 3 uW | 2.19 uW | | schematic |
+| offset, mean and three sigma (stretch) | within 10 mV | -8.9 mV to 8.5 mV | | schematic |
+| ECG record error, four beats | at most 10 % | 2.16 % | | schematic |
+| ECG beat error with a common-mode step | at most 10 % | 2.34 % | 2.67 % (fast_hot) | schematic |
+| phase margin, X loops, vbg replica loop and reference loop | at least 45 deg | 69.3 deg | 53.8 deg (fast_hot) | schematic |
+| start-up settling, 10 us and 10 ms ramps | at most 1000 us | 263 us | 345 us (slow_cold) | schematic |
 | model bandwidth error | at most 15 % | not built | | model |
 
-Two project rows hold the amplifier at fast_hot with the rails at +-0.325 V, where it is short
-of Z compliance: THD is -36.9 dB and the beat error 10.5 %. Both stand open in signoff/pending,
-with the model, the layout and the crossings. The design review and the failure notes are in
+The project's own rows hold the circuit where the crossings showed it weakest. All are met in
+the same run.
+
+| row | figure | limit | worst |
+|---|---|---|---|
+| thd_hot_low | THD at fast_hot on +-0.325 V | at most -40 dB | -52.1 dB |
+| function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 2.90 % |
+| thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -52.1 dB (sample 15) |
+| stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 62.3 deg |
+| ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 3.82 (fast_hot) |
+| ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.18 (fast_hot, sample 14) |
+| ccii_zos | Z offset current on 30 samples at tt and fast_hot | within 15 nA | -4.33 nA |
+| bias_copy | worst bias copy error | within 15 % | -6.7 % (fast_hot) |
+| vbg_tracking | d(vbg)/d(cm) at fast_hot on +-0.325 V | 0.95 to 1.05 | 0.973 |
+
+Power is judged at tt. At fast_hot it is 2.54 uW (``signoff sim signoff/busnel.toml power
+--corner fast_hot``, information only). Every row also holds at the seventeen crossings of
+doc/crossings.rst (`make crossings`, schematic, no samples). The model, the drawn core and the
+datasheet stand open in signoff/pending. The design review and the failure notes are in
 doc/design_review.rst and doc/failures.rst.
 
 ## Blocks
 
 | cell | contents |
 |---|---|
-| busnel_bias | NMOS unit that sinks the 20 nA reference with its drain held at vbp by a small amplifier, a PMOS diode, self-biased cascode branches, and the cm follower and input-device replica that make vbg (the follower loop is brought out as fd and fg) |
+| busnel_bias | NMOS unit that sinks the 20 nA reference with its drain held at vbp by a small amplifier, a PMOS diode, self-biased cascode branches, and the cm follower and input-device replica that make vbg (the follower loop is brought out as fd and fg, the reference amplifier's input as ri) |
 | busnel_ota | bulk-driven class-AB current-mirror OTA: 600 nA tail, main pair 200 nA, sense pair 100 nA, cross-coupled sinks, cascoded output |
-| busnel_ccii | two self-cascoded inverters on one gate, each with a 240 nA header on its PMOS side, Miller capacitor with an rhigh nulling resistor |
-| busnel_buffer | NMOS source follower with its bulk on its source, 15-unit sink |
+| busnel_ccii | two self-cascoded inverters, PMOS gates on g and NMOS gates on a shared node coupled from g by 1 pF and held at a replica finger's gate by a MOS pass device, 140 nA of rest current from the reference at every corner, Miller capacitor with an rhigh nulling resistor |
+| busnel_buffer | NMOS source follower with its bulk on its source in an isolated p-well, with the well's isolation junction, 15-unit sink |
 | busnel_cfoa | OTA, CCII and buffer |
 | busnel_core | the two CFOAs |
 | busnel_ia | core, bias, R_G in two halves with the midpoint on cm, the midpoint's return to ground, and a divider from each Z node to the rails |
@@ -84,9 +103,8 @@ signoff/pending.
 |---|---|
 | `make sim` | the whole amplifier on the four-beat ECG-like record at tt, printing its error |
 | `make test` | pytest on the project's own code, then `signoff run` on every configuration |
-| `make blocks` | the block benches (bias, OTA, CCII, buffer) at the three corners; `signoff run` runs only the CCII's, for its Z offset row |
+| `make blocks` | the block benches (bias, OTA, CCII, buffer) at the three corners; `signoff run` runs the bias and CCII benches for their rows |
 | `make thd-mismatch` | THD on 30 mismatch samples at slow_cold and fast_hot, too long for CI |
-| `make hot-mismatch` | THD on 30 mismatch samples at tt and 70 C |
 | `make cases` | regenerates the ECG-like stimulus in tests/cases from its seed |
 | `make crossings` | signoff sim at the seventeen crossings of runs/crossings.toml, into build/crossings (about half an hour of CPU on -j 4) |
 | `make crossings-table` | doc/crossings.rst, the worst figure of each row at each crossing, from the last `make crossings` |
