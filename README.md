@@ -69,6 +69,9 @@ the same run.
 | bias_copy | worst bias copy error | within 15 % | -6.7 % (fast_hot) |
 | vbg_tracking | d(vbg)/d(cm) at fast_hot on +-0.325 V | 0.95 to 1.05 | 0.973 |
 
+Outside CI, `make thd-mismatch` runs THD on 30 samples at slow_cold and fast_hot. Its last run
+on this design gave -50.1 dB at worst (slow_cold, sample 15) and -55.6 dB at fast_hot.
+
 Power is judged at tt. At fast_hot it is 2.54 uW (``signoff sim signoff/busnel.toml power
 --corner fast_hot``, information only). Every row also holds at the seventeen crossings of
 doc/crossings.rst (`make crossings`, schematic, no samples). The model, the drawn core and the
