@@ -5,13 +5,13 @@
 * times its v_ds. the amplifier holds the unit's drain at vbp instead, the v_ds of xn2 and close
 * to that of the buffer sink.
 xnr iref vbn vss vss sg13_lv_nmos w=1u l=4u $ nmos unit, 414 mv of v_ds
+* ri, the amplifier's input, is joined to iref one level up, where the loop can be opened
 xa1 m ri t t sg13_lv_pmos w=16u l=2u $ 1.4 na each, wide so that the tail keeps its headroom
 xa2 vbn vbp t t sg13_lv_pmos w=16u l=2u $ as xa1
 xat1 t vbp t1 vdd sg13_lv_pmos w=1u l=4u $ two in series, 2.9 na, low gm for the margin
 xat2 t1 vbp vdd vdd sg13_lv_pmos w=1u l=4u $ as xat1
 xm1 m m vss vss sg13_lv_nmos w=1u l=4u $ mirror load, its offset is inside the loop
 xm2 vbn m vss vss sg13_lv_nmos w=1u l=4u $ as xm1
-* ri, the amplifier's input, is joined to iref one level up, where the loop can be opened
 xcc vbn iref cap_cmim w=37u l=37u $ about 2 pf across xnr, splits the poles of vbn and iref
 * with no current in the reference, iref climbs above vbp until this device lifts vbn. biased,
 * its gate sits 3 mv below its source.
