@@ -1,4 +1,7 @@
 busnel bias block testbench
+.include $ROOT/cells/busnel_bias.spice
+.include $ROOT/cells/busnel_ota.spice
+.include $ROOT/cells/busnel_buffer.spice
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

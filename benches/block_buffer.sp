@@ -2,7 +2,7 @@ busnel_buffer block bench
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerDIO.lib dio_tt
-.include ../cells/busnel_buffer.spice
+.include $ROOT/cells/busnel_buffer.spice
 .param vdd=0.35 vss=-0.35
 .options method=gear reltol=1e-4
 
@@ -23,6 +23,9 @@ rin drive in 2.5meg
 
 xdut in out vbn vdd vss busnel_buffer
 cload out 0 10p
+
+* isolation junction of the follower's p-well, placed in busnel_ia as on each output
+xisol out vdd vss isolbox l=43.3u w=14.6u
 
 .control
 set num_threads=1

@@ -1,4 +1,7 @@
 busnel ccii block bench: the ota and inverters as a ccii+, x loaded by half of r_g
+.include $ROOT/cells/busnel_ota.spice
+.include $ROOT/cells/busnel_ccii.spice
+.include $ROOT/cells/busnel_bias.spice
 
 vdd_source vdd 0 dc {vdd}
 vss_source vss 0 dc {vss}
@@ -15,6 +18,7 @@ vstep ystep 0 dc 0 pwl(0 0 100u 0 101u 0.25 300u 0.25 301u -0.25 500u -0.25 501u
 xota x y g vbp vbnc vbpc vbg vdd vss busnel_ota
 xccii g x z vbp vdd vss busnel_ccii
 xrg x xl vss rhigh w=0.5u l=77u
+xwx x vss ddnwpsub ab=900p pb=160u $ the ota input well on x, as busnel_ia places it on xs
 vxl xl 0 dc 0
 rzs z zs 1
 vz zs 0 dc 8m
@@ -24,6 +28,7 @@ izinject 0 z dc 0 ac 0
 * open-loop copy for the x node capacitance, gate held, miller capacitor included
 xota2 x2 0 g2 vbp vbnc vbpc vbg vdd vss busnel_ota
 xccii2 g2 x2 z2 vbp vdd vss busnel_ccii
+xwx2 x2 vss ddnwpsub ab=900p pb=160u $ as xwx
 vg2 g2 0 dc 0
 rz2 z2 zs2 2.69meg
 vzs2 zs2 0 dc 8m

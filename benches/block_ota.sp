@@ -1,4 +1,7 @@
 busnel ota block bench: transconductance, output resistance and range, load capacitance, quiescent current
+.include $ROOT/cells/busnel_ota.spice
+.include $ROOT/cells/busnel_ccii.spice
+.include $ROOT/cells/busnel_bias.spice
 
 vdd_source vdd 0 dc {vdd}
 vss_source vss 0 dc {vss}

@@ -1,53 +1,27 @@
 busnel loop bench: both x loops broken at the ota input, the vbg replica loop at the follower drain and the reference loop at its amplifier, tian double injection
+.include $ROOT/cells/busnel_core.spice
+.include $ROOT/cells/busnel_cfoa.spice
+.include $ROOT/cells/busnel_ota.spice
+.include $ROOT/cells/busnel_ccii.spice
+.include $ROOT/cells/busnel_buffer.spice
+.include $ROOT/cells/busnel_bias.spice
+.include $ROOT/cells/busnel_ia.spice
 .include $ROOT/benches/fixture.spice
-
-* copies of busnel_cfoa and busnel_ia with the ota's x input brought out as fb and the bias's
-* follower drain and replica sink gate as fd and fg, and its amplifier input as ri; tests/test_loop_copy.py holds them equal to
-* the cells apart from that
-.subckt loop_cfoa y x fb z w vbn vbnc vbp vbpc vbg vdd vss
-xota fb y g vbp vbnc vbpc vbg vdd vss busnel_ota
-xccii g x z vbp vdd vss busnel_ccii
-xbuf z w vbn vdd vss busnel_buffer
-xcwg g vss cparasitic c=20f
-xcwx x vss cparasitic c=30f
-xcwz z vss cparasitic c=20f
-.ends loop_cfoa
-
-.subckt loop_ia inp inn outp outn iref gnd vdd vss x1 fb1 x2 fb2 fd fg ri
-xbias iref ri cm vbn vbnc vbp vbpc vbg fd fg vdd vss busnel_bias
-xcfoa1 inp x1 fb1 z1 outp vbn vbnc vbp vbpc vbg vdd vss loop_cfoa
-xcfoa2 inn x2 fb2 z2 outn vbn vbnc vbp vbpc vbg vdd vss loop_cfoa
-xrg1 x1 cm vss rhigh w=0.5u l=77u
-xrg2 cm x2 vss rhigh w=0.5u l=77u
-xrc1 cm cmr vss rhigh w=0.5u l=77u
-xrc2 cm cmr vss rhigh w=0.5u l=77u
-xcm1 cmr gnd cap_cmim w=71u l=71u
-xcm2 cmr gnd cap_cmim w=71u l=71u
-xcm3 cmr gnd cap_cmim w=71u l=71u
-xcm4 cmr gnd cap_cmim w=71u l=71u
-xrt1 z1 vdd vss rhigh w=0.5u l=77u b=20
-xrb1 z1 vss vss rhigh w=0.5u l=77u b=21
-xrt2 z2 vdd vss rhigh w=0.5u l=77u b=20
-xrb2 z2 vss vss rhigh w=0.5u l=77u b=21
-xcw1 x1 vss cparasitic c=20f
-xcw2 x2 vss cparasitic c=20f
-xcw3 z1 vss cparasitic c=20f
-xcw4 z2 vss cparasitic c=20f
-xcw5 cm vss cparasitic c=20f
-.ends loop_ia
 
 vdd_source vdd 0 dc {vdd}
 vss_source vss 0 dc {vss}
 vbody_p ep 0 dc 0
 vbody_n en 0 dc 0
 xfix ep en inp inn iref outp outn vdd 0 busnel_fixture residual=0
-x1 inp inn outp outn iref 0 vdd vss x1 fb1 x2 fb2 fd fg ri loop_ia
+
+* busnel_ia with the pairs that busnel joins left apart for the probes
+x1 inp inn outp outn iref ri 0 vdd vss x1 xs1 x2 xs2 fd fg busnel_ia
 
 * probes, plus node on the ota side and on the replica sink side
-vprobe1 fb1 x1 dc 0 ac 0
-vprobe2 fb2 x2 dc 0 ac 0
-iinject1 0 fb1 dc 0 ac 0
-iinject2 0 fb2 dc 0 ac 0
+vprobe1 xs1 x1 dc 0 ac 0
+vprobe2 xs2 x2 dc 0 ac 0
+iinject1 0 xs1 dc 0 ac 0
+iinject2 0 xs2 dc 0 ac 0
 vprobe3 fg fd dc 0 ac 0
 iinject3 0 fg dc 0 ac 0
 vprobe4 ri iref dc 0 ac 0
@@ -84,7 +58,7 @@ foreach residual 0 10
     alter @iinject1[acmag] = 0
     alter @iinject2[acmag] = 0
     ac dec 20 1 10meg
-    let vx = v(fb1)
+    let vx = v(xs1)
     let ix = i(vprobe1)
     wrdata loop_{$mode}_{$residual}mv_v.txt vx ix
     alter @vprobe1[acmag] = 0
@@ -93,7 +67,7 @@ foreach residual 0 10
     alter @iinject2[acmag] = 1
     alter @iinject2[acphase] = $phase
     ac dec 20 1 10meg
-    let vx = v(fb1)
+    let vx = v(xs1)
     let ix = i(vprobe1)
     wrdata loop_{$mode}_{$residual}mv_i.txt vx ix
   end

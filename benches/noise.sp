@@ -1,7 +1,12 @@
 busnel noise bench: input-referred noise from 0.5 Hz to 150 Hz
-.include $ROOT/cells/busnel_cfoa.spice
 .include $ROOT/cells/busnel_core.spice
+.include $ROOT/cells/busnel_cfoa.spice
+.include $ROOT/cells/busnel_ota.spice
+.include $ROOT/cells/busnel_ccii.spice
+.include $ROOT/cells/busnel_buffer.spice
+.include $ROOT/cells/busnel_bias.spice
 .include $ROOT/cells/busnel_ia.spice
+.include $ROOT/cells/busnel.spice
 .include $ROOT/benches/fixture.spice
 
 vdd_source vdd 0 dc {vdd}

@@ -1,7 +1,12 @@
 busnel offset bench: output offset referred to the input, residual 0
-.include $ROOT/cells/busnel_cfoa.spice
 .include $ROOT/cells/busnel_core.spice
+.include $ROOT/cells/busnel_cfoa.spice
+.include $ROOT/cells/busnel_ota.spice
+.include $ROOT/cells/busnel_ccii.spice
+.include $ROOT/cells/busnel_buffer.spice
+.include $ROOT/cells/busnel_bias.spice
 .include $ROOT/cells/busnel_ia.spice
+.include $ROOT/cells/busnel.spice
 .include $ROOT/benches/fixture.spice
 
 vdd_source vdd 0 dc {vdd}
@@ -9,7 +14,7 @@ vss_source vss 0 dc {vss}
 vbody_p ep 0 dc 0
 vbody_n en 0 dc 0
 xfix ep en inp inn iref outp outn vdd 0 busnel_fixture residual=0
-x1 inp inn outp outn iref 0 vdd vss busnel_ia
+x1 inp inn outp outn iref 0 vdd vss busnel
 
 .control
 set num_threads=1

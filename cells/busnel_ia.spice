@@ -1,6 +1,9 @@
-.subckt busnel_ia inp inn outp outn iref gnd vdd vss
-xbias iref iref cm vbn vbnc vbp vbpc vbg fd fd vdd vss busnel_bias
-xcore inp inn x1 x2 z1 z2 outp outn vbn vbnc vbp vbpc vbg vdd vss busnel_core
+.subckt busnel_ia inp inn outp outn iref ri gnd vdd vss x1 xs1 x2 xs2 fd fg
+
+* the x loops, the replica sink loop and the reference loop are joined in busnel, so the loop
+* bench can open them here, outside the drawn core
+xbias iref ri cm vbn vbnc vbp vbpc vbg fd fg vdd vss busnel_bias
+xcore inp inn x1 xs1 x2 xs2 z1 z2 outp outn vbn vbnc vbp vbpc vbg vdd vss busnel_core
 
 * gain resistor in two halves, midpoint on cm
 xrg1 x1 cm vss rhigh w=0.5u l=77u $ unit of about 250 kohm
@@ -29,4 +32,20 @@ xcw2 x2 vss cparasitic c=20f
 xcw3 z1 vss cparasitic c=20f
 xcw4 z2 vss cparasitic c=20f
 xcw5 cm vss cparasitic c=20f
+
+* junctions of the drawn core
+* the core's extraction gives none of these, so they are placed here from drawn sizes. each ota
+* input well holds a main and a sense device, about 900 um2 and 160 um of edge. ddnwpsub is the
+* kit's only n-well to substrate junction, characterised as the outer diode of its isolbox.
+* the follower's 38.94 um by 10 um of activ (28 fingers), a 0.3 um ptap ring 0.21 um off it, the
+* gate strap on one side and 0.59 um from the ring to the well edge (nmosi.b) fill a 41.2 um by
+* 12.5 um p-well inside the 1.05 um nwell ring.
+.param well_area=900p well_perimeter=160u
+.param isolation_length=43.3u isolation_width=14.6u
+xwy1 inp vss ddnwpsub ab={well_area} pb={well_perimeter} $ 119 ff at tt
+xwy2 inn vss ddnwpsub ab={well_area} pb={well_perimeter}
+xwx1 xs1 vss ddnwpsub ab={well_area} pb={well_perimeter}
+xwx2 xs2 vss ddnwpsub ab={well_area} pb={well_perimeter}
+xisol1 outp vdd vss isolbox l={isolation_length} w={isolation_width} $ 0.47 pf from outp to vdd at tt
+xisol2 outn vdd vss isolbox l={isolation_length} w={isolation_width}
 .ends busnel_ia

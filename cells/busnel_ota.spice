@@ -4,6 +4,7 @@
 xp0 cs vbp vdd vdd sg13_lv_pmos w=120u l=4u ng=30 $ 30 bias units, 600 na, no cascode so cs keeps its headroom at slow_cold
 
 * main pair, bulk driven, gates on the replica voltage
+* the input wells' junctions to the substrate are placed in busnel_ia
 xp3 d3 vbg cs inn sg13_lv_pmos w=100u l=5u ng=10 $ 200 na, 500 um2 for flicker noise and offset, w/l of 20 keeps vbg off vss when hot
 xp4 d4 vbg cs inp sg13_lv_pmos w=100u l=5u ng=10 $ same as xp3, shares the inp well with xp2
 
@@ -30,10 +31,6 @@ xp6 p6 a vdd vdd sg13_lv_pmos w=48u l=10u ng=8 $ 480 um2, this mirror led the fl
 xp6c a vbpc p6 vdd sg13_lv_pmos w=48u l=2u ng=6 $ six cascode units
 xp7 p7 a vdd vdd sg13_lv_pmos w=48u l=10u ng=8 $ same as xp6
 xp7c out vbpc p7 vdd sg13_lv_pmos w=48u l=2u ng=6 $ six cascode units
-
-* n-well of each input to substrate, about 900 um2 and 160 um of edge, estimated until extraction
-xwn inn vss cparasitic c=140f
-xwp inp vss cparasitic c=140f
 
 * wire load estimates
 xcw1 cs vss cparasitic c=10f
