@@ -4,7 +4,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_325_hot,ff_325_hot,ff_325_cold,ff_400_cold_bcs,ff_400_cold_wcs,ss_400_cold_wcs,ss_400_cold_bcs,tt_325_hot,tt_400_hot,ss_325_cold_bcs,ff_400_hot_wcs
 SKEWED := sf_325_cold,fs_325_cold,sf_325_hot,fs_325_hot,sf_400_hot,fs_400_hot
 
-.PHONY: all cases test pytest signoff sim blocks thd-mismatch crossings crossings-table clean
+.PHONY: all cases test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table clean
 
 all: cases
 
@@ -29,6 +29,10 @@ sim:
 
 blocks:
 	signoff sim signoff/busnel.toml block_bias block_ota block_ccii block_buffer --corner tt,slow_cold,fast_hot --out build/blocks
+
+# the shares split the schematic's device paths, which an extracted core does not keep
+noise-shares:
+	signoff sim runs/noise_shares.toml noise_shares --corner tt --schematic --out build/noise_shares
 
 thd-mismatch:
 	signoff sim runs/thd_mismatch.toml thd -j 4 --out build/thd_mismatch

@@ -144,7 +144,7 @@ SETTINGS = {
     "settle": {"case": 1, "band": 3},
     "loop": {"case": 1},
     "bandwidth": {"case": 1, "reference": 1},
-    "noise": {"group": 2},
+    "noise_shares": {"group": 2},
 }
 
 REPEATED = {"case", "band", "group"}
@@ -613,8 +613,12 @@ def run_bandwidth(folder):
     return lines
 
 
-def run_noise(folder):
-    settings = Settings(folder / "noise.cfg", "noise")
+def run_noise_shares(folder):
+    """noise.txt: the `print all` listing after .noise.
+
+    noise_shares.cfg: group NAME TEXT for each block, TEXT being part of its device paths.
+    """
+    settings = Settings(folder / "noise_shares.cfg", "noise_shares")
     groups = [tuple(words) for words in settings.entries.get("group", [])]
     if not groups:
         raise MeasureError(f"{settings.path}: no group listed")
@@ -629,7 +633,7 @@ KINDS = {
     "settle": run_settle,
     "loop": run_loop,
     "bandwidth": run_bandwidth,
-    "noise": run_noise,
+    "noise_shares": run_noise_shares,
 }
 
 

@@ -15,16 +15,20 @@ vdiff drive 0 dc 0 ac 1
 ebody_p ep 0 drive 0 0.5
 ebody_n en 0 drive 0 -0.5
 xfix ep en inp inn iref outp outn vdd 0 busnel_fixture residual=0
-x1 inp inn outp outn iref 0 vdd vss busnel_ia
+x1 inp inn outp outn iref 0 vdd vss busnel
 
 .control
 set num_threads=1
 
 * keep the default sparse solver, klu gives wrong .noise results
 noise v(outp,outn) vdiff dec 50 0.5 150 1
+
+* device listing and block groups for make noise-shares. the groups are paths of the schematic,
+* which a flat extracted core does not keep, so this bench's own figure is the total alone.
 print all > noise.txt
-echo "group ccii .xccii." > noise.cfg
-echo "group ota .xota." >> noise.cfg
+echo "group ccii .xccii." > noise_shares.cfg
+echo "group ota .xota." >> noise_shares.cfg
+
 let noise_uvrms = inoise_total * 1e6
 if noise_uvrms > 0
   echo "noise_uvrms = $&noise_uvrms"

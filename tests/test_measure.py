@@ -3,6 +3,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -481,10 +482,19 @@ def test_command_line_needs_a_folder(monkeypatch, capsys):
 # noise shares
 
 NOISE_DEVICES = {
-    "n.x1.xcore.xcfoa1.xccii.xnza.nsg13_lv_nmos": 3e-6,
-    "n.x1.xcore.xcfoa1.xota.xp3.nsg13_lv_pmos": 4e-6,
-    "n.x1.xrg1.nr1": 1e-6,
+    "n.x1.xia.xcore.xcfoa1.xccii.xnza.nsg13_lv_nmos": 3e-6,
+    "n.x1.xia.xcore.xcfoa1.xota.xp3.nsg13_lv_pmos": 4e-6,
+    "n.x1.xia.xrg1.nr1": 1e-6,
 }
+
+# the same devices as a flat extracted core names them
+FLAT_DEVICES = {
+    "n.x1.xia.xcore.xcfoa1_xccii_xnza": 3e-6,
+    "n.x1.xia.xcore.xcfoa1_xota_xp3": 4e-6,
+    "n.x1.xia.xrg1.nr1": 1e-6,
+}
+
+GROUPS = "group ccii .xccii.\ngroup ota .xota.\n"
 
 
 def noise_listing(devices, total=None):
@@ -505,24 +515,47 @@ def noise_listing(devices, total=None):
 
 def test_noise_shares_of_known_devices(tmp_path):
     (tmp_path / "noise.txt").write_text(noise_listing(NOISE_DEVICES))
-    (tmp_path / "noise.cfg").write_text("group ccii .xccii.\ngroup ota .xota.\n")
-    lines = measure.measure("noise", tmp_path)
+    (tmp_path / "noise_shares.cfg").write_text(GROUPS)
+    lines = measure.measure("noise_shares", tmp_path)
     assert lines[0].startswith("ccii_share_pct = ") and lines[1].startswith("ota_share_pct = ")
     assert float(lines[0].split("=")[1]) == pytest.approx(100 * 9 / 26, rel=1e-4)
     assert float(lines[1].split("=")[1]) == pytest.approx(100 * 16 / 26, rel=1e-4)
 
 
 def test_noise_shares_fail_on_bad_input(tmp_path):
-    (tmp_path / "noise.cfg").write_text("group ccii .xccii.\n")
+    (tmp_path / "noise_shares.cfg").write_text("group ccii .xccii.\n")
     with pytest.raises(MeasureError, match="missing"):
-        measure.measure("noise", tmp_path)
+        measure.measure("noise_shares", tmp_path)
     (tmp_path / "noise.txt").write_text(noise_listing(NOISE_DEVICES, total=1e-5))
     with pytest.raises(MeasureError, match="add up"):
-        measure.measure("noise", tmp_path)
+        measure.measure("noise_shares", tmp_path)
     (tmp_path / "noise.txt").write_text(noise_listing(NOISE_DEVICES) + "inoise_total_x = abc\n")
     with pytest.raises(MeasureError, match="name = value"):
-        measure.measure("noise", tmp_path)
+        measure.measure("noise_shares", tmp_path)
     (tmp_path / "noise.txt").write_text(noise_listing(NOISE_DEVICES))
-    (tmp_path / "noise.cfg").write_text("group buffer .xbuf.\n")
+    (tmp_path / "noise_shares.cfg").write_text("group buffer .xbuf.\n")
     with pytest.raises(MeasureError, match="no device path"):
-        measure.measure("noise", tmp_path)
+        measure.measure("noise_shares", tmp_path)
+
+
+def test_noise_shares_fail_on_a_flat_core(tmp_path):
+    (tmp_path / "noise.txt").write_text(noise_listing(FLAT_DEVICES))
+    (tmp_path / "noise_shares.cfg").write_text(GROUPS)
+    with pytest.raises(MeasureError, match="group ccii: no device path"):
+        measure.measure("noise_shares", tmp_path)
+
+
+def test_noise_row_needs_no_device_paths():
+    # the locked noise row takes the deck's own total, and only the schematic run splits it
+    configuration = tomllib.loads((ROOT / "signoff/busnel.toml").read_text())
+    noise = next(bench for bench in configuration["bench"] if bench["name"] == "noise")
+    assert "post" not in noise
+    shares = tomllib.loads((ROOT / "runs/noise_shares.toml").read_text())
+    bench = next(bench for bench in shares["bench"] if bench["name"] == "noise_shares")
+    assert bench["deck"] == noise["deck"]
+    assert bench["post"].split()[1:] == ["benches/measure.py", "noise_shares"]
+    deck = (ROOT / noise["deck"]).read_text()
+    assert 'echo "noise_uvrms = $&noise_uvrms"' in deck
+    assert "noise_shares.cfg" in deck
+    commands = [line for line in (ROOT / "Makefile").read_text().splitlines() if "runs/noise_shares.toml" in line]
+    assert commands and all("--schematic" in line for line in commands)
