@@ -34,14 +34,15 @@ every corner while both halves of each inverter drive fast edges.
 ## Results
 
 Figures from `signoff run signoff/busnel.toml` of this revision, on the schematic (every cell
-as transistors with estimated wire loads; no layout is drawn yet). The value at tt is the worst
-of the bench's cases there; the worst corner is over tt, slow_cold (ss, +-0.325 V, 0 C) and
-fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are over 30 fixed-seed mismatch samples at tt.
+as transistors with estimated wire loads and junctions from drawn sizes; no layout is drawn
+yet). The value at tt is the worst of the bench's cases there; the worst corner is over tt,
+slow_cold (ss, +-0.325 V, 0 C) and fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are over 30
+fixed-seed mismatch samples at tt.
 
 | figure | limit | at tt | worst corner | source |
 |---|---|---|---|---|
 | differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.17 dB | 20.15 dB (slow_cold) | schematic |
-| -3 dB bandwidth into 10 pF | at least 1 kHz | 63.4 kHz | 28.9 kHz (fast_hot) | schematic |
+| -3 dB bandwidth into 10 pF | at least 1 kHz | 63.3 kHz | 28.9 kHz (fast_hot) | schematic |
 | input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 34.8 uVrms | 36.0 uVrms (fast_hot) | schematic |
 | CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 81.9 dB | | schematic |
 | THD, 15 mV peak on 10 mV residual | at most -40 dB | -69.2 dB | -64.5 dB (fast_hot) | schematic |
@@ -62,7 +63,7 @@ the same run.
 | thd_hot_low | THD at fast_hot on +-0.325 V | at most -40 dB | -52.1 dB |
 | function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 2.90 % |
 | thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -52.1 dB (sample 15) |
-| stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 62.3 deg |
+| stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 62.9 deg |
 | ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 3.82 (fast_hot) |
 | ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.18 (fast_hot, sample 14) |
 | ccii_zos | Z offset current on 30 samples at tt and fast_hot | within 15 nA | -4.33 nA |
@@ -78,6 +79,14 @@ doc/crossings.rst (`make crossings`, schematic, no samples). The model, the draw
 datasheet stand open in signoff/pending. The design review and the failure notes are in
 doc/design_review.rst and doc/failures.rst.
 
+`make noise-shares` gives the OTAs 93.3 % of the input-referred noise power at tt and the
+CCIIs 6.6 %.
+
+The start-up bench bands z1, z2, x1 and x2 in place of the inverters' NMOS gate node, which is
+inside the drawn core. These nodes settle well before that gate does, because the X loop holds
+x and the Z inverter copies the X inverter's current, so the gate's own settling is not judged.
+The fast ramp's figure at tt fell from 232.7 us, set by the gate, to 203.6 us, set by vbnc.
+
 ## Blocks
 
 | cell | contents |
@@ -85,14 +94,49 @@ doc/design_review.rst and doc/failures.rst.
 | busnel_bias | NMOS unit that sinks the 20 nA reference with its drain held at vbp by a small amplifier, a PMOS diode, self-biased cascode branches, and the cm follower and input-device replica that make vbg (the follower loop is brought out as fd and fg, the reference amplifier's input as ri) |
 | busnel_ota | bulk-driven class-AB current-mirror OTA: 600 nA tail, main pair 200 nA, sense pair 100 nA, cross-coupled sinks, cascoded output |
 | busnel_ccii | two self-cascoded inverters, PMOS gates on g and NMOS gates on a shared node coupled from g by 1 pF and held at a replica finger's gate by a MOS pass device, 140 nA of rest current from the reference at every corner, Miller capacitor with an rhigh nulling resistor |
-| busnel_buffer | NMOS source follower with its bulk on its source in an isolated p-well, with the well's isolation junction, 15-unit sink |
-| busnel_cfoa | OTA, CCII and buffer |
-| busnel_core | the two CFOAs |
-| busnel_ia | core, bias, R_G in two halves with the midpoint on cm, the midpoint's return to ground, and a divider from each Z node to the rails |
+| busnel_buffer | NMOS source follower with its bulk on its source in an isolated p-well, 15-unit sink |
+| busnel_cfoa | OTA, CCII and buffer, with X brought out as the inverter's output (x) and the OTA's sense input (xs) |
+| busnel_core | the two CFOAs, drawn as one cell |
+| busnel_ia | core, bias, R_G in two halves with the midpoint on cm, the midpoint's return to ground, a divider from each Z node to the rails, and the junctions of the input wells and of the followers' isolated p-wells |
+| busnel | busnel_ia with each of its loops closed |
 
-Every cell is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, with wire
-loads estimated by the kit's cparasitic. The sign-off configuration lists the four leaf cells,
-and each bench includes the levels above them.
+Every cell is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim and the kit's
+junction diodes, with wire loads estimated by the kit's cparasitic. The sign-off configuration
+lists busnel_bias and busnel_core as its leaf cells, and busnel_core's schematic is the files of
+its five cells. Every bench includes each cell file that it uses, because signoff replaces only
+the cells that it supplies.
+
+A loop cannot be opened inside an extracted cell, so each loop of the amplifier has two ends on
+ports of busnel_ia. The thin top cell busnel joins them, and the loop bench places its probes
+between them on busnel_ia, the same cell that every other bench uses.
+
+| loop | ends | cases of the loop bench |
+|---|---|---|
+| X loops | x1 and xs1, x2 and xs2 | dm_0mv, cm_0mv, dm_10mv, cm_10mv (both probes driven in antiphase or in phase, at 0 and 10 mV of residual) |
+| vbg replica loop | fd (follower drain) and fg (replica sink gates) | vbg_cm_m50mv, vbg_cm_0mv, vbg_cm_p50mv |
+| reference loop | iref and ri (the reference amplifier's input) | reference |
+
+The port order of busnel_core is fixed by its layout.
+
+| port | meaning |
+|---|---|
+| y1, y2 | Y inputs, from the electrodes |
+| x1, x2 | X outputs of the inverters, to R_G |
+| xs1, xs2 | the OTAs' inputs for X, joined to x1 and x2 in busnel |
+| z1, z2 | Z nodes, to the dividers |
+| w1, w2 | follower outputs |
+| vbn, vbnc, vbp, vbpc, vbg | bias from busnel_bias |
+| vdd, vss | rails |
+
+The extraction of the core gives neither the junctions of the OTA's input wells to the
+substrate (on y and xs) nor those of the followers' isolated p-wells (on w), because the kit's
+MOS models leave out the n-well junction and Magic's extraction has no isolbox device.
+busnel_ia places them with the kit's junction models from drawn sizes, which are parameters at
+the end of the cell. Each input well is taken as 900 um2 with 160 um of edge, 119 fF at tt
+through the kit's ddnwpsub, and each isolated p-well as the 43.3 um by 14.6 um isolbox of the
+drawn follower, 0.47 pF to vdd at tt. The kit characterises ddnwpsub as the outer junction of
+its isolbox (an n-well ring over nBuLay), the closest model that it has of a plain n-well. The
+block benches of the CCII and the buffer place the same junctions on x and on the output.
 
 ## Use
 
@@ -107,6 +151,7 @@ signoff/pending.
 | `make sim` | the whole amplifier on the four-beat ECG-like record at tt, printing its error |
 | `make test` | pytest on the project's own code, then `signoff run` on every configuration |
 | `make blocks` | the block benches (bias, OTA, CCII, buffer) at the three corners; `signoff run` runs the bias and CCII benches for their rows |
+| `make noise-shares` | the noise bench on the schematic at tt, printing the OTAs' and CCIIs' shares of the input-referred noise power (the noise row takes the total alone, because an extracted core keeps no block paths) |
 | `make thd-mismatch` | THD on 30 mismatch samples at slow_cold and fast_hot, too long for CI |
 | `make cases` | regenerates the ECG-like stimulus in tests/cases from its seed |
 | `make crossings` | signoff sim at the seventeen crossings of runs/crossings.toml, into build/crossings (about half an hour of CPU on -j 4) |
