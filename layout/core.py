@@ -191,8 +191,9 @@ class Half:
         self.tops[row] = max(self.tops[row], y + 1.05 + 12.5 + 1.05)
         return x + 43.3 + 2.1
 
-    def well(self, x0, y0, x1, y1):
+    def well(self, x0, y0, x1, y1, net="vdd"):
         self.box("nwell", x0, y0, x1, y1)
+        self.wells.append((net, x1 - x0, y1 - y0))
 
 
 # rows, from the foot of the half upwards; each builder returns the right edge of its row
@@ -285,7 +286,7 @@ def row_inputs(half, row, x, y):
         pattern = ["dummy"] + ["main", "sense", "main"] * 5 + ["dummy"]
         end = half.fingers(row, x + 1.2, y + 0.9, "pmos", 10.0, 5.0, pattern, nets, gap=0.3)
         half.tap(row, x, end, y, well, well=True)
-        half.well(x - 0.31, y - 0.31, end + 0.31, y + 0.9 + 10.0 + 0.31)
+        half.well(x - 0.31, y - 0.31, end + 0.31, y + 0.9 + 10.0 + 0.31, well)
         x = end + 0.31 + 1.8 + 0.31
     return end
 
@@ -393,16 +394,21 @@ def draw_core(path):
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
-    return layout, top
+    return layout, top, half
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds/busnel_core.gds")
     arguments = parser.parse_args()
-    layout, top = draw_core(arguments.out)
+    layout, top, half = draw_core(arguments.out)
     box = top.dbbox()
     print(f"busnel_core {box.width():.1f} um by {box.height():.1f} um, written to {arguments.out}")
+
+    # the input wells' junctions are loads that the extraction leaves out
+    for net, width, height in half.wells:
+        if net != "vdd":
+            print(f"n-well on {net}: {width * height:.0f} um2, {2 * (width + height):.1f} um of edge")
 
 
 if __name__ == "__main__":
