@@ -1,10 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_325_hot,ff_325_hot,ff_325_cold,ff_400_cold_bcs,ff_400_cold_wcs,ss_400_cold_wcs,ss_400_cold_bcs,tt_325_hot,tt_400_hot,ss_325_cold_bcs,ff_400_hot_wcs
 SKEWED := sf_325_cold,fs_325_cold,sf_325_hot,fs_325_hot,sf_400_hot,fs_400_hot
 
-.PHONY: all cases test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table clean
+.PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table clean
 
 all: cases
 
@@ -22,9 +23,16 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+# the core's GDS is built, never committed; a fault's build reruns this on its patched copy
+gds:
+	$(KLAYOUT_PYTHON) layout/core.py --out build/gds/busnel_core.gds
 
-sim:
+core-plot: gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/busnel_core.gds --out doc/img/core.png
+
+test: gds pytest signoff
+
+sim: gds
 	signoff sim signoff/busnel.toml ecg --corner tt
 
 blocks:
@@ -34,11 +42,11 @@ blocks:
 noise-shares:
 	signoff sim runs/noise_shares.toml noise_shares --corner tt --schematic --out build/noise_shares
 
-thd-mismatch:
+thd-mismatch: gds
 	signoff sim runs/thd_mismatch.toml thd -j 4 --out build/thd_mismatch
 
 # both runs go ahead when one misses a row, and the target fails if either failed
-crossings:
+crossings: gds
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
 	status=0; \

@@ -202,10 +202,45 @@ def spacing(layers, dbu):
     return figures
 
 
-def measure(path, cell_name=None):
+def ports_of(netlist, cell_name):
+    """The ports of cell_name's .subckt line in a SPICE netlist, continuation lines included."""
+    if not os.path.isfile(netlist):
+        raise RulesError(f"{netlist}: no such file")
+    lines = []
+    with open(netlist, errors="replace") as text:
+        for line in text:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            if ports:
+                return ports
+    raise RulesError(f"{netlist}: no .subckt {cell_name} with ports")
+
+
+def labelled_ports(layout, cell, ports):
+    """Every port of the extracted netlist must be a label in the measured cell, so the figures are that cell's."""
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string.lower())
+    missing = [port for port in ports if port.lower() not in labels]
+    if missing:
+        raise RulesError(f"{cell.name}: ports of the netlist not labelled in the layout: {' '.join(missing)}")
+    return len(ports)
+
+
+def measure(path, cell_name=None, netlist=None):
     layout, cell = load(path, cell_name)
     layers = flat_layers(layout, cell)
     figures = {**latchup(layers), **spacing(layers, layout.dbu)}
+    if netlist is not None:
+        figures["ports_labelled"] = labelled_ports(layout, cell, ports_of(netlist, cell.name))
     return {name: value * layout.dbu if name.endswith("_um") else value
             for name, value in figures.items()}
 
@@ -215,6 +250,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    parser.add_argument("--netlist", help="extracted netlist of the cell, whose ports the layout must label")
     args = parser.parse_args(argv)
 
     # CI's python3 has no klayout, so the script hands itself to $PYTHON_EXE once.
@@ -226,7 +262,7 @@ def main(argv=None):
         os.execv(other, [other, os.path.abspath(__file__), *argv])
 
     try:
-        figures = measure(args.gds, args.cell)
+        figures = measure(args.gds, args.cell, args.netlist)
     except RulesError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

@@ -434,3 +434,44 @@ def test_layout_without_cells_fails(tmp_path):
     assert result.returncode != 0
     assert "holds no cells" in result.stderr
     assert not figures
+
+
+# the netlist's ports against the layout's labels
+
+def labelled_gds(path, names):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    top.shapes(layout.layer(*METAL1)).insert(db.DBox(0, 0, 2, 0.31))
+    for index, name in enumerate(names):
+        top.shapes(layout.layer(50, 25)).insert(db.DText(name, db.DTrans(index, 0)))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("subckt", [".subckt core a b\n", ".subckt core a\n+ b\n", ".SUBCKT CORE A B\n"])
+def test_netlist_ports_labelled(tmp_path, subckt):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* extracted\n" + subckt + "m1 a b b b nmos w=1u l=1u\n.ends\n")
+    result, figures = run_script(labelled_gds(tmp_path / "core.gds", ["a", "b"]), "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert figures["ports_labelled"] == 2
+
+
+@pytest.mark.parametrize("labels", [["a"], ["b"], ["a", "c"]])
+def test_netlist_port_not_labelled_fails(tmp_path, labels):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core a b\n.ends\n")
+    result, figures = run_script(labelled_gds(tmp_path / "core.gds", labels), "--netlist", netlist)
+    assert result.returncode != 0
+    assert "not labelled" in result.stderr
+
+
+@pytest.mark.parametrize("text", [None, ".subckt other a b\n.ends\n", "garbage\n"])
+def test_missing_or_garbled_netlist_fails(tmp_path, text):
+    netlist = tmp_path / "core.spice"
+    if text is not None:
+        netlist.write_text(text)
+    result, figures = run_script(labelled_gds(tmp_path / "core.gds", ["a", "b"]), "--netlist", netlist)
+    assert result.returncode != 0
+    assert not figures
