@@ -407,3 +407,13 @@ kept:
 Note that at ``ff_325_hot`` the OTA's main pair leaves saturation below a common mode of about
 -50 mV (20 mV under V_DSsat at -60 mV on the scratch copy, 15 mV before the change). No bench
 prints that margin yet.
+
+Input wells drawn the wrong way round
+-------------------------------------
+
+The first draw of the core put the main and sense devices whose drains are d3 and d1 in the well
+on xs, and those on d4 and d2 in the well on y. The OTA's inn is y and its inp is xs, so each
+input's devices sat in the other input's well. LVS found it (``signoff run signoff/core.toml
+--only lvs``: n5 and n6 of both OTAs wired differently). The fix was to swap the two drain pairs
+in ``row_inputs`` of layout/core.py. The planted layout fault
+(tests/faults/sense_in_other_well.patch) repeats half of this slip for the sense devices.

@@ -132,11 +132,11 @@ The extraction of the core gives neither the junctions of the OTA's input wells 
 substrate (on y and xs) nor those of the followers' isolated p-wells (on w), because the kit's
 MOS models leave out the n-well junction and Magic's extraction has no isolbox device.
 busnel_ia places them with the kit's junction models from drawn sizes, which are parameters at
-the end of the cell. Each input well is taken as 900 um2 with 160 um of edge, 119 fF at tt
-through the kit's ddnwpsub, and each isolated p-well as the 43.3 um by 14.6 um isolbox of the
-drawn follower, 0.47 pF to vdd at tt. The kit characterises ddnwpsub as the outer junction of
-its isolbox (an n-well ring over nBuLay), the closest model that it has of a plain n-well. The
-block benches of the CCII and the buffer place the same junctions on x and on the output.
+the end of the cell. Each input well is 1192 um2 with 230 um of edge as layout/core.py prints
+it, 164 fF at tt through the kit's ddnwpsub, and each isolated p-well is the 43.3 um by 14.6 um
+isolbox of the drawn follower, 0.47 pF to vdd at tt. The kit characterises ddnwpsub as the outer
+junction of its isolbox (an n-well ring over nBuLay), the closest model that it has of a plain
+n-well. The block benches of the CCII and the buffer place the same junctions on x and on the output.
 
 ## Use
 
@@ -149,7 +149,9 @@ signoff/pending.
 | command | does |
 |---|---|
 | `make sim` | the whole amplifier on the four-beat ECG-like record at tt, printing its error |
-| `make test` | pytest on the project's own code, then `signoff run` on every configuration |
+| `make gds` | draws the core into build/gds/busnel_core.gds with layout/core.py (klayout.db and the kit's PCells) |
+| `make core-plot` | doc/img/core.png from that GDS |
+| `make test` | the core's GDS, pytest on the project's own code, then `signoff run` on every configuration |
 | `make blocks` | the block benches (bias, OTA, CCII, buffer) at the three corners; `signoff run` runs the bias and CCII benches for their rows |
 | `make noise-shares` | the noise bench on the schematic at tt, printing the OTAs' and CCIIs' shares of the input-referred noise power (the noise row takes the total alone, because an extracted core keeps no block paths) |
 | `make thd-mismatch` | THD on 30 mismatch samples at slow_cold and fast_hot, too long for CI |
