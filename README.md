@@ -33,50 +33,59 @@ every corner while both halves of each inverter drive fast edges.
 
 ## Results
 
-Figures from `signoff run signoff/busnel.toml` of this revision, on the schematic (every cell
-as transistors with estimated wire loads and junctions from drawn sizes; no layout is drawn
-yet). The value at tt is the worst of the bench's cases there; the worst corner is over tt,
-slow_cold (ss, +-0.325 V, 0 C) and fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are over 30
-fixed-seed mismatch samples at tt.
+Figures from `signoff run signoff/busnel.toml` of this revision with the core extracted
+(busnel_core drawn by layout/core.py and extracted by signoff, capacitance only; the bias, the
+resistors and the junctions of busnel_ia as schematic), beside the same configuration's run on
+the schematic with estimated wire loads just before the core was drawn. The worst corner is
+over tt, slow_cold (ss, +-0.325 V, 0 C) and fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are
+over 30 fixed-seed mismatch samples at tt.
 
-| figure | limit | at tt | worst corner | source |
-|---|---|---|---|---|
-| differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.17 dB | 20.15 dB (slow_cold) | schematic |
-| -3 dB bandwidth into 10 pF | at least 1 kHz | 63.3 kHz | 28.9 kHz (fast_hot) | schematic |
-| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 34.8 uVrms | 36.0 uVrms (fast_hot) | schematic |
-| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 81.9 dB | | schematic |
-| THD, 15 mV peak on 10 mV residual | at most -40 dB | -69.2 dB | -64.5 dB (fast_hot) | schematic |
-| slew rate, rising and falling | at least 20 V/ms | 49.9 V/ms | 31.6 V/ms (fast_hot) | schematic |
-| power at rest | at most 3 uW | 2.19 uW | | schematic |
-| offset, mean and three sigma (stretch) | within 10 mV | -8.9 mV to 8.5 mV | | schematic |
-| ECG record error, four beats | at most 10 % | 2.16 % | | schematic |
-| ECG beat error with a common-mode step | at most 10 % | 2.34 % | 2.67 % (fast_hot) | schematic |
-| phase margin, X loops, vbg replica loop and reference loop | at least 45 deg | 69.3 deg | 53.8 deg (fast_hot) | schematic |
-| start-up settling, 10 us and 10 ms ramps | at most 1000 us | 263 us | 345 us (slow_cold) | schematic |
-| model bandwidth error | at most 15 % | not built | | model |
-
-The project's own rows hold the circuit where the crossings showed it weakest. All are met in
-the same run.
-
-| row | figure | limit | worst |
+| figure | limit | schematic, worst | extracted core, worst |
 |---|---|---|---|
-| thd_hot_low | THD at fast_hot on +-0.325 V | at most -40 dB | -52.1 dB |
-| function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 2.90 % |
-| thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -52.1 dB (sample 15) |
-| stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 62.9 deg |
-| ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 3.82 (fast_hot) |
-| ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.18 (fast_hot, sample 14) |
-| ccii_zos | Z offset current on 30 samples at tt and fast_hot | within 15 nA | -4.33 nA |
-| bias_copy | worst bias copy error | within 15 % | -6.7 % (fast_hot) |
-| vbg_tracking | d(vbg)/d(cm) at fast_hot on +-0.325 V | 0.95 to 1.05 | 0.973 |
+| differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.15 dB (slow_cold) | 20.14 dB |
+| -3 dB bandwidth into 10 pF | at least 1 kHz | 28.9 kHz (fast_hot) | 26.6 kHz (fast_hot) |
+| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 36.0 uVrms | 35.3 uVrms (fast_hot) |
+| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 81.9 dB | 78.2 dB (sample 16) |
+| THD, 15 mV peak on 10 mV residual | at most -40 dB | -64.5 dB | -63.7 dB (fast_hot) |
+| slew rate, rising and falling | at least 20 V/ms | 31.6 V/ms | 30.1 V/ms (fast_hot) |
+| power at rest, tt | at most 3 uW | 2.19 uW | 2.18 uW |
+| offset, mean and three sigma (stretch) | within 10 mV | -8.9 mV to 8.5 mV | -7.6 mV to 7.0 mV |
+| ECG record error, four beats, tt | at most 10 % | 2.16 % | 2.32 % |
+| ECG beat error with a common-mode step | at most 10 % | 2.67 % | 3.19 % (fast_hot) |
+| phase margin, X loops, vbg replica loop and reference loop | at least 45 deg | 53.8 deg | 47.9 deg (fast_hot) |
+| start-up settling, 10 us and 10 ms ramps | at most 1000 us | 345 us | 339 us (slow_cold) |
+| model bandwidth error | at most 15 % | not built | not built |
+
+The project's own rows, in the same runs:
+
+| row | figure | limit | schematic | extracted core |
+|---|---|---|---|---|
+| thd_hot_low | THD at fast_hot on +-0.325 V | at most -40 dB | -52.1 dB | -52.0 dB |
+| function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 2.90 % | 3.77 % |
+| thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -52.1 dB | -48.8 dB (sample 26) |
+| stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 62.9 deg | 63.8 deg |
+| ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 3.82 | 3.69 (fast_hot) |
+| ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.18 | 2.955, missed (fast_hot, sample 26) |
+| ccii_zos | Z offset current on 30 samples at tt and fast_hot | within 15 nA | -4.33 nA | -4.62 nA |
+| bias_copy | worst bias copy error | within 15 % | -6.7 % | -6.7 % (fast_hot) |
+| vbg_tracking | d(vbg)/d(cm) at fast_hot on +-0.325 V | 0.95 to 1.05 | 0.973 | 0.973 |
+
+The CCII rows come from the block bench, which simulates the CCII's own cell file in both
+columns. ccii_class_ab_mismatch is missed after the CCII's lower PMOS devices were split into two
+fingers for the interleaved layout, and stands in signoff/pending.
+
+`signoff run signoff/core.toml` judges the drawn core alone and passes: zero DRC errors, an LVS
+match, 77902 um2 and 5.44 pF of extracted wiring capacitance over all nets, a bandwidth of 26.6
+kHz at fast_hot, and the project's own rule measurements (layout/rules.py): 8.6 um at most from
+N+ to a substrate tie (LU.b, 20 um), and no wide line on Metal1 to Metal5 or TopMetal2 with a
+neighbour inside its search window. doc/layout.rst describes the floorplan.
 
 Outside CI, `make thd-mismatch` runs THD on 30 samples at slow_cold and fast_hot. Its last run
 on this design gave -50.1 dB at worst (slow_cold, sample 15) and -55.6 dB at fast_hot.
 
 Power is judged at tt. At fast_hot it is 2.54 uW (``signoff sim signoff/busnel.toml power
 --corner fast_hot``, information only). Every row also holds at the seventeen crossings of
-doc/crossings.rst (`make crossings`, schematic, no samples). The model, the drawn core and the
-datasheet stand open in signoff/pending. The design review and the failure notes are in
+doc/crossings.rst (`make crossings`, schematic, no samples). The model and the datasheet stand open in signoff/pending. The design review and the failure notes are in
 doc/design_review.rst and doc/failures.rst.
 
 `make noise-shares` gives the OTAs 93.3 % of the input-referred noise power at tt and the
