@@ -417,3 +417,22 @@ input's devices sat in the other input's well. LVS found it (``signoff run signo
 --only lvs``: n5 and n6 of both OTAs wired differently). The fix was to swap the two drain pairs
 in ``row_inputs`` of layout/core.py. The planted layout fault
 (tests/faults/sense_in_other_well.patch) repeats half of this slip for the sense devices.
+
+Implant spacing in the first draw of the core
+---------------------------------------------
+
+The first run of the kit's DRC deck on the drawn core found pSD.b (pSD space, 0.31 um) between
+PMOS fingers placed 0.5 um apart, each with its own PCell implant, and pSD.j (pSD to an NFET
+gate, 0.30 um) between the follower's inner substrate tie and its gates. The fix was one pSD
+shape over each group of PMOS fingers, 1 um between separate PMOS PCells, and the follower's
+fingers 0.11 um further from the tie.
+
+Class AB mismatch row after the interleaved layout
+--------------------------------------------------
+
+ccii_class_ab_mismatch fell from 3.18 to 2.955 (fast_hot, sample 26, limit 3) in ``signoff run
+signoff/busnel.toml`` at 13029de. In the same change the CCII's lower PMOS devices (xpxa, xpza)
+became two fingers each so that the X and Z inverters could be interleaved, and the block bench's
+load on x became the kit's junction model in place of a fixed estimate. Which of the two moved the
+thin margin has not been separated yet, and no fix has been tried. The row stands in
+signoff/pending.

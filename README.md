@@ -36,7 +36,7 @@ every corner while both halves of each inverter drive fast edges.
 Figures from `signoff run signoff/busnel.toml` of this revision with the core extracted
 (busnel_core drawn by layout/core.py and extracted by signoff, capacitance only; the bias, the
 resistors and the junctions of busnel_ia as schematic), beside the same configuration's run on
-the schematic with estimated wire loads just before the core was drawn. The worst corner is
+the schematic with estimated wire loads at 9c22f9c, just before the core was drawn. The worst corner is
 over tt, slow_cold (ss, +-0.325 V, 0 C) and fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are
 over 30 fixed-seed mismatch samples at tt.
 
