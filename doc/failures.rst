@@ -436,3 +436,11 @@ became two fingers each so that the X and Z inverters could be interleaved, and 
 load on x became the kit's junction model in place of a fixed estimate. Which of the two moved the
 thin margin has not been separated yet, and no fix has been tried. The row stands in
 signoff/pending.
+
+Fault builds racing in the kit's PCell library
+-----------------------------------------------
+
+A clean-clone CI run failed one Miller fault's ``make gds``: the kit's PCell library writes and
+deletes fixed file names in the temporary folder while it loads, and the two faults' copies built
+at once. The fix gives each run of layout/core.py a temporary folder of its own before the library
+is loaded.

@@ -7,14 +7,22 @@ inner side, where a channel below both halves joins the two copies.
 """
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(KLAYOUT, "python"))
 sys.path.append(os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python"))
 
 import klayout.db as db  # noqa: E402
+
+# the kit's pcell library writes and deletes fixed names in the temporary folder while it loads,
+# so builds that run at once (the faults' copies) would delete each other's files
+tempfile.tempdir = tempfile.mkdtemp(prefix="busnel_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {
