@@ -1,11 +1,17 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+PLOT_PYTHON ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_325_hot,ff_325_hot,ff_325_cold,ff_400_cold_bcs,ff_400_cold_wcs,ss_400_cold_wcs,ss_400_cold_bcs,tt_325_hot,tt_400_hot,ss_325_cold_bcs,ff_400_hot_wcs
 SKEWED := sf_325_cold,fs_325_cold,sf_325_hot,fs_325_hot,sf_400_hot,fs_400_hot
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt,slow_cold,fast_hot
+PLOTS := $(PLOT_PYTHON) doc/plots.py --extracted $(DATASHEET)/extracted $(DATASHEET)/ecg \
+	--schematic $(DATASHEET)/schematic --out doc/img
 
-.PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table clean
+.PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table \
+	datasheet-runs datasheet datasheet-model clean
 
 all: cases
 
@@ -58,6 +64,23 @@ crossings: gds
 
 crossings-table:
 	$(PYTHON) doc/crossings.py --commit build/crossings/commit --out doc/crossings.rst build/crossings/full build/crossings/skewed
+
+# every signoff sim empties its folder, so the long ecg run at tt keeps its own. --samples 0
+# leaves out the 30-sample thd row, but the rows with their own supply still run at each corner.
+datasheet-runs: gds
+	signoff sim signoff/busnel.toml ac noise thd slew --corner $(DATASHEET_CORNERS) --samples 0 -j 2 \
+		--out $(DATASHEET)/extracted
+	signoff sim signoff/busnel.toml ecg --corner tt -j 2 --out $(DATASHEET)/ecg
+	signoff sim signoff/busnel.toml ac --schematic --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/schematic
+
+datasheet: datasheet-runs core-plot
+	$(PLOTS)
+
+# needs the model's command bench (bench model), which is not built yet. the plots are
+# then drawn again with the model's gain curve and its ten-second record added.
+datasheet-model: datasheet-runs core-plot
+	signoff sim signoff/busnel.toml model --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/model
+	$(PLOTS) --model $(DATASHEET)/model
 
 clean:
 	rm -rf build

@@ -23,6 +23,12 @@ set num_threads=1
 * keep the default sparse solver, klu gives wrong .noise results
 noise v(outp,outn) vdiff dec 50 0.5 150 1
 
+* density for the datasheet. the spectrum stays in plot noise1, and the current plot
+* (noise2, the totals) is left as it is for the listing and the figure below.
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt noise1.inoise_spectrum
+
 * device listing and block groups for make noise-shares. the groups are paths of the schematic,
 * which a flat extracted core does not keep, so this bench's own figure is the total alone.
 print all > noise.txt
