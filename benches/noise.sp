@@ -21,7 +21,8 @@ x1 inp inn outp outn iref 0 vdd vss busnel
 set num_threads=1
 
 * keep the default sparse solver, klu gives wrong .noise results
-noise v(outp,outn) vdiff dec 50 0.5 150 1
+* a decade sweep from 0.5 hz stops at 144 hz, so it starts at 0.4967 hz, whose 124th point is 150 hz
+noise v(outp,outn) vdiff dec 50 0.4967 150 1
 
 * density for the datasheet. the spectrum stays in plot noise1, and the current plot
 * (noise2, the totals) is left as it is for the listing and the figure below.

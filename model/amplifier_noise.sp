@@ -19,7 +19,8 @@ set wr_singlescale
 set wr_vecnames
 
 * keep the default sparse solver, klu gives wrong .noise results
-noise v(outp,outn) vdiff dec 20 0.5 150 1
+* a decade sweep from 0.5 hz stops at 144 hz, so it starts at 0.4967 hz, whose 124th point is 150 hz
+noise v(outp,outn) vdiff dec 50 0.4967 150 1
 setplot noise1
 wrdata amplifier_noise.txt inoise_spectrum
 setplot noise2
