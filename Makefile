@@ -11,7 +11,7 @@ PLOTS := $(PLOT_PYTHON) doc/plots.py --extracted $(DATASHEET)/extracted $(DATASH
 	--schematic $(DATASHEET)/schematic --out doc/img
 
 .PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table \
-	datasheet-runs datasheet datasheet-model clean
+	datasheet-runs datasheet clean
 
 all: cases
 
@@ -74,11 +74,6 @@ datasheet-runs: gds
 	signoff sim signoff/busnel.toml ac --schematic --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/schematic
 
 datasheet: datasheet-runs core-plot
-	$(PLOTS)
-
-# needs the model's command bench (bench model), which is not built yet. the plots are
-# then drawn again with the model's gain curve and its ten-second record added.
-datasheet-model: datasheet-runs core-plot
 	signoff sim signoff/busnel.toml model --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/model
 	$(PLOTS) --model $(DATASHEET)/model
 

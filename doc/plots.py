@@ -113,7 +113,7 @@ def read_model_ac(path):
 
 
 def read_model_ecg(path):
-    """Time (s), differential input at the electrodes and the model's differential output (V)."""
+    """Time (s), differential input at the pins and the model's differential output (V)."""
     columns = read_columns(path, MODEL_ECG)
     time = columns["time_s"]
     increasing(path, "time_s", time)
@@ -384,11 +384,10 @@ def load(extracted, schematic, model=None):
         for corner in CORNERS:
             frequency, response, _ = read_model_ac(run_folder(model, "model", corner) / "model_ac.txt")
             data["gain"]["model", corner] = (frequency, response)
-        # the model's record is judged like the bench's, after the same settling time, but
-        # against its input at the electrodes where the bench takes the pins
+        # the model's record is judged like the bench's, against its pins after the same settling time
         time, vin, vout = read_model_ecg(run_folder(model, "model", "tt") / "model_ecg.txt")
         error = measure.error_pct(time, vin, vout, settle, gain)
-        data["ecg"][f"model, tt, error {error:.2f} %"] = (time, vin, vout, settle, gain, "electrodes")
+        data["ecg"][f"model, tt, error {error:.2f} %"] = (time, vin, vout, settle, gain, "pins")
     data["ecg"][transistors[0]] = transistors[1]
     return data
 

@@ -167,20 +167,18 @@ signoff/pending.
 | `make cases` | regenerates the ECG-like stimulus in tests/cases from its seed |
 | `make crossings` | signoff sim at the seventeen crossings of runs/crossings.toml, into build/crossings (about half an hour of CPU on -j 4) |
 | `make crossings-table` | doc/crossings.rst, the worst figure of each row at each crossing, from the last `make crossings` |
-| `make datasheet` | the datasheet's curves in doc/img (gain.png, noise.png, thd.png, step.png, ecg.png) with doc/plots.py, from runs at tt, slow_cold and fast_hot in build/datasheet (about nine minutes on -j 2), and doc/img/core.png |
-| `make datasheet-model` | the same with the model's gain curves and its ten-second ECG record added, once the model bench exists |
+| `make datasheet` | the datasheet's curves in doc/img (gain.png, noise.png, thd.png, step.png, ecg.png) with doc/plots.py, from runs of the benches and of the model at tt, slow_cold and fast_hot in build/datasheet (about twelve minutes on -j 2), and doc/img/core.png |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 The PNGs in doc/img are generated and committed with their generators (doc/plots.py and
 layout/plot.py), so they must be made again after a change to the design. doc/plots.py needs
 matplotlib, which CI does not install, and `make datasheet PLOT_PYTHON=.venv/bin/python` runs
-it from a virtual environment that has it. Without the model, gain.png holds the schematic and
-the extracted core, and ecg.png the transistors' record alone. The model bench is expected to
-write two tables in its run folder at each corner. Each has one header line naming exactly
-these columns, in any order, with spaces or commas between fields:
+it from a virtual environment that has it. The model bench writes two tables in its run folder
+at each corner, each with one header line naming its columns:
 
 | file | columns |
 |---|---|
 | model_ac.txt | frequency_hz, model_re, model_im, transistor_re, transistor_im (differential gain, complex) |
-| model_ecg.txt | time_s, input_v, output_v (differential input at the electrodes and the model's differential output, tt only) |
+| model_ecg.txt | time_s, input_v, output_v (differential input at the pins and the model's differential output) |
+| model_noise.txt | frequency_hz, model_v_per_rthz (input-referred density at the electrodes) |
