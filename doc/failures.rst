@@ -444,3 +444,35 @@ A clean-clone CI run failed one Miller fault's ``make gds``: the kit's PCell lib
 deletes fixed file names in the temporary folder while it loads, and the two faults' copies built
 at once. The fix gives each run of layout/core.py a temporary folder of its own before the library
 is loaded.
+
+Noise band short of 150 Hz
+--------------------------
+
+The noise bench swept ``dec 50 0.5 150``. A decade sweep from 0.5 Hz has its 123rd point at
+144.2 Hz and its next beyond 150 Hz, so ngspice stopped at 144.2 Hz and the noise row's figure
+covered 0.5 Hz to 144 Hz. The sweep now starts at 0.4967 Hz, whose 124th point is 150 Hz, which
+adds about 0.2 uVrms (34.24 uVrms to 34.41 uVrms at tt). The model's own comparison run uses the
+same sweep.
+
+Model bandwidth before the Z inverter's Miller term
+---------------------------------------------------
+
+The first model composed the blocks with the wiring of the extracted core, but left out the
+gate-drain capacitance of the Z inverter between g and z. z swings about 13 times g, so that
+capacitance (42 fF with wiring) adds about half a picofarad at g. Without it the model's bandwidth
+was 53 kHz, 78 kHz and 29 kHz against 48.8 kHz, 62.2 kHz and 27.4 kHz on the transistors (8.5 %,
+24.9 % and 6.4 % at tt, slow_cold and fast_hot). The CCII block bench now gives C_gz and C_xz, the
+model carries both as Miller terms, and the error is 4.0 %, 3.8 % and 0.6 %.
+
+The model's scalar parameters were first checked against a composition of the blocks' measured
+admittances at every frequency, which matched the schematic amplifier. That check at first
+disagreed at fast_hot by 40 % in loop gain, because it took R_G as 500 kOhm at every corner. The
+rhigh unit is 170 kOhm at fast_hot (bcs, 70 C) and 332 kOhm at slow_cold, so the model reads R_G,
+R_Z and the other passives from a block bench at the corner.
+
+A stray line taken as a figure
+------------------------------
+
+A warning from numpy that quoted the source line ``table = np.loadtxt(...)`` reached the model
+bench's output, and signoff read it as a figure named table. The bench now reads the record
+without numpy's text reader, and prints nothing but its figures and errors.
