@@ -475,4 +475,4 @@ A stray line taken as a figure
 
 A warning from numpy that quoted the source line ``table = np.loadtxt(...)`` reached the model
 bench's output, and signoff read it as a figure named table. The bench now reads the record
-without numpy's text reader, and prints nothing but its figures and errors.
+without numpy's text reader and turns every warning into an error, which stops the run.

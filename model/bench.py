@@ -9,6 +9,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import warnings
 
 import numpy as np
 
@@ -205,6 +206,9 @@ def cfoa_noise(folder, header, extra):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args(argv)
+
+    # a warning quotes its source line, which signoff could read as a figure
+    warnings.simplefilter("error")
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
