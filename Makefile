@@ -5,7 +5,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_325_hot,ff_325_hot,ff_325_cold,ff_400_cold_bcs,ff_400_cold_wcs,ss_400_cold_wcs,ss_400_cold_bcs,tt_325_hot,tt_400_hot,ss_325_cold_bcs,ff_400_hot_wcs
 SKEWED := sf_325_cold,fs_325_cold,sf_325_hot,fs_325_hot,sf_400_hot,fs_400_hot
 
-.PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table clean
+.PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch integrator crossings crossings-table clean
 
 all: cases
 
@@ -44,6 +44,16 @@ noise-shares:
 
 thd-mismatch: gds
 	signoff sim runs/thd_mismatch.toml thd -j 4 --out build/thd_mismatch
+
+# figures for the datasheet that no row gates; the second run goes ahead when the first fails
+integrator: gds
+	mkdir -p build/integrator
+	git describe --always --dirty > build/integrator/commit
+	status=0; \
+	signoff sim signoff/busnel.toml psrr cm_range out_range recovery idle \
+		--corner tt,slow_cold,fast_hot -j 2 --out build/integrator/corners || status=1; \
+	signoff sim signoff/busnel.toml psrr --corner tt --samples 30 -j 2 --out build/integrator/mismatch || status=1; \
+	exit $$status
 
 # both runs go ahead when one misses a row, and the target fails if either failed
 crossings: gds

@@ -145,9 +145,12 @@ SETTINGS = {
     "loop": {"case": 1},
     "bandwidth": {"case": 1, "reference": 1},
     "noise_shares": {"group": 2},
+    "range": {"band": 2, "case": 1, "symmetric": 1},
+    "swing": {"fundamental": 1, "settle": 1, "rest": 2, "thd": 1, "step": 2},
+    "recovery": {"step": 1, "rest": 2, "size": 1, "gain": 1, "band": 1},
 }
 
-REPEATED = {"case", "band", "group"}
+REPEATED = {"case", "band", "group", "symmetric", "step"}
 
 
 class Settings:
@@ -252,8 +255,11 @@ def error_pct(time, vin_d, vout_d, settle, gain=10.0):
 
 # thd
 
-def thd_db(time, signal, fundamental, settle, harmonics=10, points=1000):
-    """THD of signal from whole periods at the end of the record, harmonics 2..harmonics."""
+def harmonic_amplitudes(time, signal, fundamental, settle, harmonics=10, points=1000):
+    """Peak amplitudes of harmonics 1..harmonics from whole periods at the end of the record.
+
+    Returns the amplitudes and the time at which the periods begin.
+    """
     time, signal = _unique_times(np.asarray(time, float), np.asarray(signal, float))
     if fundamental <= 0:
         raise MeasureError(f"fundamental {fundamental:g} Hz")
@@ -274,13 +280,68 @@ def thd_db(time, signal, fundamental, settle, harmonics=10, points=1000):
     for order in range(1, harmonics + 1):
         phasor = np.sum(values * np.exp(-2j * np.pi * order * fundamental * (grid - begin)))
         amplitudes.append(2.0 * abs(phasor) / count)
-    amplitudes = np.array(amplitudes)
+    return np.array(amplitudes), float(begin)
+
+
+def thd_db(time, signal, fundamental, settle, harmonics=10, points=1000):
+    """THD of signal from whole periods at the end of the record, harmonics 2..harmonics."""
+    amplitudes, _ = harmonic_amplitudes(time, signal, fundamental, settle, harmonics, points)
     if amplitudes[0] <= 0:
         raise MeasureError("no fundamental")
     distortion = math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
     if distortion <= 0:
         raise MeasureError("no harmonic content at all")
     return 20.0 * math.log10(distortion / amplitudes[0])
+
+
+# swing
+
+def at_distortion(thds, limit, *series):
+    """Each series interpolated where thds (dB, one per amplitude step) first reaches limit."""
+    thds = np.asarray(thds, float)
+    if len(thds) < 2:
+        raise MeasureError("fewer than two amplitude steps")
+    if thds[0] >= limit:
+        raise MeasureError(f"THD is {thds[0]:.4g} dB at the smallest amplitude, already at {limit:g} dB")
+    reached = np.nonzero(thds >= limit)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"THD stays below {limit:g} dB up to the largest amplitude ({thds[-1]:.4g} dB)")
+    index = int(reached[0])
+    fraction = (limit - thds[index - 1]) / (thds[index] - thds[index - 1])
+    return [float(values[index - 1] + fraction * (values[index] - values[index - 1])) for values in map(np.asarray, series)]
+
+
+def _mean_between(time, signal, start, stop):
+    # stop is left out, since a step or a sine starts there
+    window = (time >= start) & (time < stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"fewer than 10 samples from {start:g} s to {stop:g} s")
+    return float(np.mean(signal[window]))
+
+
+# recovery
+
+def time_to_band(time, signal, rest, band, start):
+    """Time from start until signal is back within rest +- band for good, interpolated."""
+    time, signal = _unique_times(np.asarray(time, float), np.asarray(signal, float))
+    if not band > 0:
+        raise MeasureError(f"band {band:g} V is empty")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the step at {start:g} s is outside the record")
+    deviation = signal - rest
+    outside = np.nonzero((np.abs(deviation) > band) & (time >= start))[0]
+    if len(outside) == 0:
+        raise MeasureError("the signal never leaves the band after the step")
+    index = int(outside[-1])
+    if index == len(time) - 1:
+        raise MeasureError(f"still outside the band at the end of the record ({time[-1]:g} s)")
+    edge = band if deviation[index] > 0 else -band
+    fraction = (deviation[index] - edge) / (deviation[index] - deviation[index + 1])
+    moment = float(time[index] + fraction * (time[index + 1] - time[index]))
+    # a decay this slow is only known to be over if the record runs on a while
+    if time[-1] - moment < 0.1 * (moment - start):
+        raise MeasureError(f"back in band at {moment:g} s, too close to the end of the record ({time[-1]:g} s)")
+    return moment - start
 
 
 # slew
@@ -438,6 +499,32 @@ def bandwidth(frequency, gain, reference=100.0):
     index = int(falls[0])
     fraction = decibels[index] / (decibels[index] - decibels[index + 1])
     return at_reference, float(10.0 ** (logf[index] + fraction * (logf[index + 1] - logf[index])))
+
+
+# range
+
+def band_edge(levels, gains, low, high, rising):
+    """Level at which a sweep leaves the band low..high, interpolated between its steps.
+
+    The sweep starts inside the band and its levels rise (or fall) at every step.
+    """
+    levels = np.asarray(levels, float)
+    gains = np.asarray(gains, float)
+    if len(levels) < 2 or len(gains) != len(levels):
+        raise MeasureError("a sweep needs at least two steps with a gain each")
+    steps = np.diff(levels)
+    if not np.all(steps > 0 if rising else steps < 0):
+        raise MeasureError(f"the level does not {'rise' if rising else 'fall'} at every step")
+    inside = (gains >= low) & (gains <= high)
+    if not inside[0]:
+        raise MeasureError(f"the gain is {gains[0]:.4g} dB at the first step, outside {low:g} dB to {high:g} dB")
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        raise MeasureError(f"the gain is still inside the band at the last step, {levels[-1]:g} V")
+    index = int(outside[0])
+    limit = high if gains[index] > high else low
+    fraction = (limit - gains[index - 1]) / (gains[index] - gains[index - 1])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
 
 
 # noise shares
@@ -613,6 +700,146 @@ def run_bandwidth(folder):
     return lines
 
 
+def run_range(folder):
+    """range_CASE_up.txt and range_CASE_down.txt: step level gain_db, one row a step.
+
+    range.cfg: band LOW HIGH in dB, case NAME for each quantity swept out from its rest level
+    both ways, symmetric NAME where the smaller of the two edges is printed as well.
+    """
+    settings = Settings(folder / "range.cfg", "range")
+    low = settings.number("band")
+    high = settings.number("band", index=1)
+    if not low < high:
+        raise MeasureError(f"{settings.path}: band {low:g} dB to {high:g} dB is empty")
+    cases = settings.cases()
+    symmetric = [words[0] for words in settings.entries.get("symmetric", [])]
+    for name in symmetric:
+        if name not in cases:
+            raise MeasureError(f"{settings.path}: symmetric {name} is not a listed case")
+    lines = []
+    for case in cases:
+        edges = {}
+        for direction, rising in (("down", False), ("up", True)):
+            table = read_table(folder / f"range_{case}_{direction}.txt")
+            try:
+                edges[direction] = band_edge(table.real("level"), table.real("gain_db"), low, high, rising)
+            except MeasureError as error:
+                raise MeasureError(f"{table.path}: {error}") from None
+        lines += [(f"{case}_low_mv", edges["down"] * 1e3), (f"{case}_high_mv", edges["up"] * 1e3)]
+        if case in symmetric:
+            largest = min(-edges["down"], edges["up"])
+            if largest <= 0:
+                raise MeasureError(f"case {case}: the band does not reach both sides of 0")
+            lines.append((f"{case}_max_mv", largest * 1e3))
+    return lines
+
+
+def run_swing(folder):
+    """swing_STEP.txt: time v(inp) v(inn) v(outp) v(outn), one run for each amplitude step.
+
+    swing.cfg: fundamental HZ, settle S, rest START STOP (before the signal starts), thd DB (the
+    limit), step NAME AMPLITUDE for each run in rising order of its differential peak at the body.
+    """
+    settings = Settings(folder / "swing.cfg", "swing")
+    fundamental = settings.number("fundamental")
+    settle = settings.number("settle")
+    rest_start, rest_stop = settings.number("rest"), settings.number("rest", index=1)
+    limit = settings.number("thd")
+    steps = settings.entries.get("step", [])
+    if len(steps) < 2:
+        raise MeasureError(f"{settings.path}: fewer than two steps listed")
+    amplitudes = []
+    for name, amplitude in steps:
+        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise MeasureError(f"{settings.path}: step name {name} is not a plain word")
+        if not _is_number(amplitude):
+            raise MeasureError(f"{settings.path}: step {name} amplitude {amplitude} is not a number")
+        amplitudes.append(float(amplitude))
+    if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] <= 0:
+        raise MeasureError(f"{settings.path}: the amplitudes do not rise from above 0 at every step")
+
+    sides = ("outp", "outn")
+    thds = {side: [] for side in sides}
+    swings = {side: [] for side in sides}
+    rests = {side: [] for side in sides}
+    inputs = []
+    for name, _ in steps:
+        table = read_table(folder / f"swing_{name}.txt")
+        time = table.real("time")
+        pins, begin = harmonic_amplitudes(time, _differential(table, "v(inp)", "v(inn)"), fundamental, settle)
+        inputs.append(pins[0])
+        for side in sides:
+            signal = table.real(f"v({side})")
+            rest = _mean_between(time, signal, rest_start, rest_stop)
+            rests[side].append(rest)
+            thds[side].append(thd_db(time, signal, fundamental, settle))
+            swings[side].append(float(np.max(np.abs(signal[time >= begin] - rest))))
+    lines = []
+    for side in sides:
+        try:
+            swing, pins = at_distortion(thds[side], limit, swings[side], inputs)
+        except MeasureError as error:
+            raise MeasureError(f"{side}: {error}") from None
+        lines += [
+            (f"{side}_range_mv", swing * 1e3),
+            (f"{side}_input_mv", pins * 1e3),
+            (f"{side}_rest_mv", rests[side][0] * 1e3),
+        ]
+    return lines
+
+
+def run_recovery(folder):
+    """recovery.txt: time v(inp) v(inn) v(outp) v(outn).
+
+    recovery.cfg: step S (when the electrodes step), rest START STOP (before it), size V (the
+    differential electrode step), gain G, band FRACTION of gain times size. The coupling figure
+    is the same band applied to gain times the pins' own differential voltage, and the overload
+    figure the same band on the output's distance from the pins' path at the output's own gain.
+    """
+    settings = Settings(folder / "recovery.cfg", "recovery")
+    start = settings.number("step")
+    rest_start, rest_stop = settings.number("rest"), settings.number("rest", index=1)
+    if not rest_stop <= start:
+        raise MeasureError(f"{settings.path}: the rest window ends after the step")
+    size = settings.number("size")
+    gain = settings.number("gain")
+    band = settings.number("band") * gain * abs(size)
+    table = read_table(folder / "recovery.txt")
+    time = table.real("time")
+    pins = _differential(table, "v(inp)", "v(inn)")
+    output = _differential(table, "v(outp)", "v(outn)")
+    pins_rest = _mean_between(time, pins, rest_start, rest_stop)
+    output_rest = _mean_between(time, output, rest_start, rest_stop)
+    jump = float(np.max(np.abs(pins[time >= start] - pins_rest)))
+    if jump < 0.5 * abs(size):
+        raise MeasureError(f"the pins moved by {jump * 1e3:.4g} mV after a step of {size * 1e3:g} mV")
+    try:
+        recovery = time_to_band(time, output, output_rest, band, start)
+    except MeasureError as error:
+        raise MeasureError(f"output: {error}") from None
+    try:
+        coupling = time_to_band(time, gain * pins, gain * pins_rest, band, start)
+    except MeasureError as error:
+        raise MeasureError(f"coupling: {error}") from None
+
+    # overload: until the output follows the pins again at the gain that the second half of the
+    # record shows, well after the amplifier has come out of its limits
+    late = time >= start + 0.5 * (time[-1] - start)
+    pins_step = pins - pins_rest
+    output_step = output - output_rest
+    power = float(np.sum(pins_step[late] ** 2))
+    if power <= 0:
+        raise MeasureError("the pins are back at rest over the second half of the record")
+    slope = float(np.sum(pins_step[late] * output_step[late])) / power
+    if slope <= 0:
+        raise MeasureError(f"the output follows the pins with a gain of {slope:.4g}")
+    try:
+        overload = time_to_band(time, output_step - slope * pins_step, 0.0, band, start)
+    except MeasureError as error:
+        raise MeasureError(f"overload: {error}") from None
+    return [("recovery_ms", recovery * 1e3), ("coupling_ms", coupling * 1e3), ("overload_ms", overload * 1e3)]
+
+
 def run_noise_shares(folder):
     """noise.txt: the `print all` listing after .noise.
 
@@ -634,6 +861,9 @@ KINDS = {
     "loop": run_loop,
     "bandwidth": run_bandwidth,
     "noise_shares": run_noise_shares,
+    "range": run_range,
+    "swing": run_swing,
+    "recovery": run_recovery,
 }
 
 

@@ -423,6 +423,204 @@ def test_bandwidth_cases_in_both_orders(tmp_path):
         assert [line for line in lines if line.startswith("case")] == [f"case {case}" for case in order]
 
 
+# range
+
+def write_sweep(path, levels, gains):
+    write_wrdata(path, ("step", np.arange(len(levels))), {"level": levels, "gain_db": gains})
+
+
+def write_range_case(folder, case, low_slope, high_slope, step=0.0007):
+    # straight gains either side of rest, so that interpolation is exact
+    down = -np.arange(0, 0.4, step)
+    up = np.arange(0, 0.4, step)
+    for direction, levels, slope in (("down", down, low_slope), ("up", up, high_slope)):
+        gains = 20.1 + slope * levels
+        last = int(np.argmax((gains < 19.5) | (gains > 20.5))) + 1
+        write_sweep(folder / f"range_{case}_{direction}.txt", levels[:last], gains[:last])
+
+
+def range_figures(folder):
+    return {name: float(value) for name, value in (line.split(" = ") for line in measure.measure("range", folder))}
+
+
+def test_band_edge_leaves_through_either_limit():
+    levels = np.linspace(0, 0.1, 11)
+    assert measure.band_edge(levels, 20.1 - 8 * levels, 19.5, 20.5, True) == pytest.approx(0.075)
+    assert measure.band_edge(levels, 20.1 + 5 * levels, 19.5, 20.5, True) == pytest.approx(0.08)
+    assert measure.band_edge(-levels, 20.1 + 8 * levels, 19.5, 20.5, False) == pytest.approx(-0.05)
+
+
+# the cm sweep leaves through the bottom below rest and the top above, or the reverse, and the
+# residual takes the other slopes, so its smaller side is above rest in one case and below in the other
+@pytest.mark.parametrize(
+    "low_slope, high_slope, cm, residual_max",
+    [(10.0, -4.0, (-60.0, 150.0), 40.0), (-2.0, 20.0, (-200.0, 20.0), 30.0)],
+)
+def test_range_edges_and_the_smaller_side(tmp_path, low_slope, high_slope, cm, residual_max):
+    write_range_case(tmp_path, "cm", low_slope, high_slope)
+    write_range_case(tmp_path, "residual", high_slope, low_slope)
+    write_settings(tmp_path / "range.cfg", "band 19.5 20.5", "case cm", "case residual", "symmetric residual")
+    figures = range_figures(tmp_path)
+    assert figures["cm_low_mv"] == pytest.approx(cm[0], abs=1e-3)
+    assert figures["cm_high_mv"] == pytest.approx(cm[1], abs=1e-3)
+    assert figures["residual_max_mv"] == pytest.approx(residual_max, abs=1e-3)
+    assert "cm_max_mv" not in figures
+
+
+@pytest.mark.parametrize(
+    "damage, message",
+    [
+        ("start_outside", "first step"),
+        ("never_leaves", "still inside"),
+        ("reversed", "does not fall"),
+        ("missing", "missing"),
+        ("no_gain", "no column gain_db"),
+    ],
+)
+def test_range_fails_on_bad_sweeps(tmp_path, damage, message):
+    write_range_case(tmp_path, "cm", 10.0, -4.0)
+    write_settings(tmp_path / "range.cfg", "band 19.5 20.5", "case cm")
+    path = tmp_path / "range_cm_down.txt"
+    levels = -np.linspace(0, 0.1, 11)
+    if damage == "start_outside":
+        write_sweep(path, levels, 21.0 + 0 * levels)
+    elif damage == "never_leaves":
+        write_sweep(path, levels, 20.1 + 0 * levels)
+    elif damage == "reversed":
+        write_sweep(path, -levels, 20.1 + 10 * levels)
+    elif damage == "missing":
+        path.unlink()
+    elif damage == "no_gain":
+        write_wrdata(path, ("step", np.arange(11)), {"level": levels, "gain": 20.1 + 0 * levels})
+    with pytest.raises(MeasureError, match=message):
+        measure.measure("range", tmp_path)
+
+
+def test_range_needs_its_settings(tmp_path):
+    write_range_case(tmp_path, "cm", 10.0, -4.0)
+    write_settings(tmp_path / "range.cfg", "case cm")
+    with pytest.raises(MeasureError, match="no band"):
+        measure.measure("range", tmp_path)
+    write_settings(tmp_path / "range.cfg", "band 20.5 19.5", "case cm")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.measure("range", tmp_path)
+    write_settings(tmp_path / "range.cfg", "band 19.5 20.5", "case cm", "symmetric residual")
+    with pytest.raises(MeasureError, match="not a listed case"):
+        measure.measure("range", tmp_path)
+
+
+# swing
+
+SWING_AMPLITUDES = np.arange(0.004, 0.0401, 0.002)
+
+
+def swing_signals(amplitude, outp_slope, outn_slope):
+    # each side swings five times the differential input, with a third harmonic of k a^2 that
+    # makes its thd k a and its peak excursion a (1 - k a)
+    time = np.union1d(uneven_time(0.06, 12000), [0.01])
+    phase = 2 * np.pi * 100 * (time - 0.01)
+    on = time >= 0.01
+    side = 5 * amplitude
+    columns = {
+        "v(inp)": np.where(on, amplitude / 2 * np.sin(phase), 0.0),
+        "v(inn)": np.where(on, -amplitude / 2 * np.sin(phase), 0.0),
+        "v(outp)": 0.05 + np.where(on, side * np.sin(phase) + outp_slope * side**2 * np.sin(3 * phase), 0.0),
+        "v(outn)": -0.04 + np.where(on, -side * np.sin(phase) - outn_slope * side**2 * np.sin(3 * phase), 0.0),
+    }
+    return time, columns
+
+
+def write_swing(folder, outp_slope, outn_slope, amplitudes=SWING_AMPLITUDES):
+    lines = ["fundamental 100", "settle 0.03", "rest 0.005 0.01", "thd -40"]
+    for index, amplitude in enumerate(amplitudes):
+        time, columns = swing_signals(amplitude, outp_slope, outn_slope)
+        write_wrdata(folder / f"swing_{index}.txt", ("time", time), columns)
+        lines.append(f"step {index} {amplitude:.6g}")
+    write_settings(folder / "swing.cfg", *lines)
+
+
+@pytest.mark.parametrize("outp_peak, outn_peak", [(0.12, 0.08), (0.08, 0.12)])
+def test_swing_of_each_side_at_one_percent(tmp_path, outp_peak, outn_peak):
+    write_swing(tmp_path, 0.01 / outp_peak, 0.01 / outn_peak)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in measure.measure("swing", tmp_path))}
+    assert figures["outp_range_mv"] == pytest.approx(990 * outp_peak, rel=3e-3)
+    assert figures["outn_range_mv"] == pytest.approx(990 * outn_peak, rel=3e-3)
+    assert figures["outp_input_mv"] == pytest.approx(200 * outp_peak, rel=3e-3)
+    assert figures["outn_input_mv"] == pytest.approx(200 * outn_peak, rel=3e-3)
+    assert figures["outp_rest_mv"] == pytest.approx(50, abs=1e-3)
+    assert figures["outn_rest_mv"] == pytest.approx(-40, abs=1e-3)
+
+
+def test_swing_fails_outside_the_steps(tmp_path):
+    write_swing(tmp_path, 0.01 / 0.015, 0.01 / 0.1)
+    with pytest.raises(MeasureError, match="outp: THD is .* at the smallest amplitude"):
+        measure.measure("swing", tmp_path)
+    write_swing(tmp_path, 0.01 / 0.1, 0.01 / 0.5)
+    with pytest.raises(MeasureError, match="outn: THD stays below"):
+        measure.measure("swing", tmp_path)
+
+
+def test_swing_fails_on_bad_steps(tmp_path):
+    write_swing(tmp_path, 0.01 / 0.12, 0.01 / 0.08, amplitudes=SWING_AMPLITUDES[:8])
+    text = (tmp_path / "swing.cfg").read_text()
+    (tmp_path / "swing.cfg").write_text(text.replace("step 1 0.006", "step 1 0.003"))
+    with pytest.raises(MeasureError, match="do not rise"):
+        measure.measure("swing", tmp_path)
+    (tmp_path / "swing.cfg").write_text(text)
+    (tmp_path / "swing_5.txt").unlink()
+    with pytest.raises(MeasureError, match="swing_5.txt: missing"):
+        measure.measure("swing", tmp_path)
+
+
+# recovery
+
+def recovery_signals(size=0.1, gain=10.16, stop=11.5):
+    # the pins take the step and lose it with the coupling's 2 s, and the output clips at 0.45 V
+    time = np.union1d(uneven_time(stop, 40000), [0.05])
+    decay = np.where(time >= 0.05, size * np.exp(-(time - 0.05) / 2.0), 0.0)
+    pins = 0.002 + decay
+    output = 0.03 + np.clip(gain * decay, -0.45, 0.45)
+    columns = {"v(inp)": pins / 2, "v(inn)": -pins / 2, "v(outp)": output / 2, "v(outn)": -output / 2}
+    return time, columns
+
+
+def write_recovery(folder, **options):
+    time, columns = recovery_signals(**options)
+    write_wrdata(folder / "recovery.txt", ("time", time), columns)
+    write_settings(folder / "recovery.cfg", "step 0.05", "rest 0.02 0.05", "size 0.1", "gain 10", "band 0.01")
+
+
+@pytest.mark.parametrize("size", [0.1, -0.1])
+def test_recovery_against_the_coupling(tmp_path, size):
+    write_recovery(tmp_path, size=size)
+    lines = measure.measure("recovery", tmp_path)
+    assert [line.split(" = ")[0] for line in lines] == ["recovery_ms", "coupling_ms", "overload_ms"]
+    assert float(lines[0].split("=")[1]) == pytest.approx(2000 * math.log(101.6), abs=0.5)
+    assert float(lines[1].split("=")[1]) == pytest.approx(2000 * math.log(100), abs=0.5)
+    # out of the 0.45 V clip once 10.16 times the pins falls to 0.46 V
+    assert float(lines[2].split("=")[1]) == pytest.approx(2000 * math.log(1.016 / 0.46), abs=0.5)
+
+
+def test_recovery_fails_on_short_or_flat_records(tmp_path):
+    write_recovery(tmp_path, stop=9.8)
+    with pytest.raises(MeasureError, match="output: back in band .* too close to the end"):
+        measure.measure("recovery", tmp_path)
+    write_recovery(tmp_path, stop=9.0)
+    with pytest.raises(MeasureError, match="output: still outside"):
+        measure.measure("recovery", tmp_path)
+    write_recovery(tmp_path, size=0.01)
+    with pytest.raises(MeasureError, match="the pins moved by"):
+        measure.measure("recovery", tmp_path)
+    write_recovery(tmp_path, gain=-10.16)
+    with pytest.raises(MeasureError, match="with a gain of -"):
+        measure.measure("recovery", tmp_path)
+    write_recovery(tmp_path)
+    text = (tmp_path / "recovery.txt").read_text().splitlines()
+    (tmp_path / "recovery.txt").write_text("\n".join(text[:300] + [text[300].rsplit(" ", 2)[0]] + text[301:]) + "\n")
+    with pytest.raises(MeasureError, match="values under"):
+        measure.measure("recovery", tmp_path)
+
+
 # command line
 
 def test_command_line_prints_figures(tmp_path, monkeypatch, capsys):
@@ -559,3 +757,26 @@ def test_noise_row_needs_no_device_paths():
     assert "noise_shares.cfg" in deck
     commands = [line for line in (ROOT / "Makefile").read_text().splitlines() if "runs/noise_shares.toml" in line]
     assert commands and all("--schematic" in line for line in commands)
+
+
+# integrator benches
+
+INTEGRATOR = {"psrr": None, "cm_range": "range", "out_range": "swing", "recovery": "recovery", "idle": None}
+
+
+def test_integrator_benches_gate_nothing():
+    configuration = tomllib.loads((ROOT / "signoff/busnel.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff/busnel.limits.toml").read_text())
+    names = [bench["name"] for bench in configuration["bench"]]
+    start = names.index("block_ccii") + 1
+    assert names[start:start + len(INTEGRATOR)] == list(INTEGRATOR)
+    rows = configuration.get("spec", []) + limits.get("spec", [])
+    assert not [row["name"] for row in rows if row["figure"].split(".")[0] in INTEGRATOR]
+    for bench in configuration["bench"]:
+        if bench["name"] in INTEGRATOR:
+            kind = INTEGRATOR[bench["name"]]
+            assert bench.get("post") == (None if kind is None else f"python3 benches/measure.py {kind}")
+            assert kind is None or kind in measure.KINDS
+            assert "set num_threads=1" in (ROOT / bench["deck"]).read_text()
+    target = (ROOT / "Makefile").read_text().split("\nintegrator:")[1].split("\n\n")[0]
+    assert all(name in target for name in INTEGRATOR) and "--samples 30" in target and "-j 2" in target

@@ -167,5 +167,35 @@ signoff/pending.
 | `make cases` | regenerates the ECG-like stimulus in tests/cases from its seed |
 | `make crossings` | signoff sim at the seventeen crossings of runs/crossings.toml, into build/crossings (about half an hour of CPU on -j 4) |
 | `make crossings-table` | doc/crossings.rst, the worst figure of each row at each crossing, from the last `make crossings` |
+| `make integrator` | the integrator's benches below at the three corners and psrr on 30 mismatch samples at tt, into build/integrator, with -j 2 |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+### Integrator benches
+
+These benches print figures that the datasheet states beyond the specification's rows. No row
+names them, so `signoff run` skips them and CI spends nothing on them. Each instantiates the
+whole amplifier behind the shared fixture, except the split half of the idle bench.
+
+| bench | prints | definition |
+|---|---|---|
+| psrr | psrr_vdd_50hz_db, psrr_vdd_1khz_db, psrr_vss_50hz_db, psrr_vss_1khz_db | differential gain from the pins over the differential output per volt of AC ripple on that rail alone, residual 0 |
+| psrr | the same names ending in _10mv_db | the same with 10 mV of residual |
+| cm_range | cm_low_mv, cm_high_mv | DC common mode at the pins at which the gain at 100 Hz leaves 19.5 dB to 20.5 dB, below and above rest |
+| cm_range | residual_low_mv, residual_high_mv, residual_max_mv | the same for the differential DC at the pins, and the smaller magnitude of the two |
+| out_range | outp_range_mv, outn_range_mv | largest excursion of that output from its rest level when its own THD reaches 1 % (-40 dB), 100 Hz, residual 10 mV |
+| out_range | outp_input_mv, outn_input_mv, outp_rest_mv, outn_rest_mv | differential peak at the pins at that point, and each output's rest level |
+| recovery | recovery_ms | time from a 100 mV differential step of the electrodes' half-cell DC until the differential output stays within 10 mV (1 % of ten times the step) of its rest level |
+| recovery | coupling_ms | the same band on ten times the pins' own differential voltage, which is what the coupling network alone gives |
+| recovery | overload_ms | the same band on the output's distance from the pins' path at the amplifier's own gain, the time spent out of its linear range |
+| idle | idle_total_na | current into the amplifier's vdd at rest, core extracted, averaged over 10 ms to 20 ms of a transient |
+| idle | idle_bias_na, idle_ota1_na, idle_ota2_na, idle_ccii1_na, idle_ccii2_na, idle_buffer1_na, idle_buffer2_na, idle_dividers_na, idle_reference_na | the same for each block of a split copy on the schematic, and for the 20 nA reference, which the fixture draws from vdd |
+| idle | idle_split_na, idle_split_error_pct | the split copy's total against idle_total_na; the run fails beyond 2 % |
+
+The common mode reaches the pins only through the 20 MOhm returns, because the coupling
+capacitors block the electrodes' DC. cm_range therefore moves the reference of both returns
+(the residual sources of the fixture) and sweeps out from 0 V in fixed steps until the gain
+leaves its band. psrr with no residual and no mismatch sees only the drawn core's asymmetry, so
+its corner figures run far above the figures of the mismatch samples and of the 10 mV case.
+The drawn core has one vdd for all of its blocks, so the per-block currents come from the
+schematic cells wired as busnel_ia and busnel_cfoa wire them, each with its own 0 V source.
