@@ -10,8 +10,8 @@ DATASHEET_CORNERS := tt,slow_cold,fast_hot
 PLOTS := $(PLOT_PYTHON) doc/plots.py --extracted $(DATASHEET)/extracted $(DATASHEET)/ecg \
 	--schematic $(DATASHEET)/schematic --out doc/img
 
-.PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch crossings crossings-table \
-	datasheet-runs datasheet clean
+.PHONY: all cases gds core-plot test pytest signoff sim blocks noise-shares thd-mismatch integrator \
+	crossings crossings-table datasheet-runs datasheet clean
 
 all: cases
 
@@ -50,6 +50,16 @@ noise-shares:
 
 thd-mismatch: gds
 	signoff sim runs/thd_mismatch.toml thd -j 4 --out build/thd_mismatch
+
+# figures for the datasheet that no row gates; the second run goes ahead when the first fails
+integrator: gds
+	mkdir -p build/integrator
+	git describe --always --dirty > build/integrator/commit
+	status=0; \
+	signoff sim signoff/busnel.toml psrr cm_range out_range recovery idle \
+		--corner tt,slow_cold,fast_hot -j 2 --out build/integrator/corners || status=1; \
+	signoff sim signoff/busnel.toml psrr --corner tt --samples 30 -j 2 --out build/integrator/mismatch || status=1; \
+	exit $$status
 
 # both runs go ahead when one misses a row, and the target fails if either failed
 crossings: gds
