@@ -88,6 +88,8 @@ and the start-up bench, which bands gn against the replica at 1.5 mV, gave 1016 
 +-0.4 V, 0 C (wcs). At 3 nA the offset during the ramp is under 1 mV and start-up is within
 220 us there. The shorter time constant of gn costs pull-down current on fast edges, which is
 what the class AB row measures.
+The capacitor was later raised to 1.2 pF (see Class AB mismatch row after the interleaved
+layout).
 
 A 1.5 pF Miller capacitor raised the fast_hot slew from 28.4 V/ms to 33.7 V/ms with the old
 OTA mirrors. With the mirrors of the bias rework (w/l 0.2 at 101 um2) the common-mode X loop
@@ -434,8 +436,75 @@ ccii_class_ab_mismatch fell from 3.18 to 2.955 (fast_hot, sample 26, limit 3) in
 signoff/busnel.toml`` at 13029de. In the same change the CCII's lower PMOS devices (xpxa, xpza)
 became two fingers each so that the X and Z inverters could be interleaved, and the block bench's
 load on x became the kit's junction model in place of a fixed estimate. Which of the two moved the
-thin margin has not been separated yet, and no fix has been tried. The row stands in
-signoff/pending.
+thin margin has not been separated.
+
+At fast_hot the pull-down is the smaller drive, 483 nA to 572 nA against a rest current of 119 nA
+to 194 nA (sigma 14.6 nA), and the ratio is least on the samples with the most rest current. The
+inverter NMOS is near moderate inversion at rest, so its peak current on a fast edge grows more
+slowly than its rest current. Sample 26 idles at 194 nA. Operating points of the 30 samples at
+fast_hot, with the mismatch of some devices switched off (mm_ok=0 on copies of the run decks),
+show where the spread comes from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices without mismatch
+     - rest current sigma
+     - inverter NMOS current sigma
+     - sample 26
+   * - none
+     - 14.6 nA
+     - 11.2 nA
+     - 193.7 nA
+   * - the replica and the gate bias (xpb, xnbb, xnba, xpr, xnrd, xnps)
+     - 13.9 nA
+     - 10.7 nA
+     - 189.0 nA
+   * - the reference unit xnr and its copy xn2 in busnel_bias
+     - 13.7 nA
+     - 3.3 nA
+     - 119.0 nA
+
+Most of the NMOS current's spread comes from vbp. The reference current reaches it through xnr
+and xn2, two 1 um by 4 um NMOS units, and arrives with a sigma of 7.5 %. The rest current that the bench divides by is the PMOS half's, which
+also carries the X current that the CFOA's offset drives into half of R_G (sigma 9.2 nA). The
+replica's own devices add about 4.5 nA in quadrature. These were tried, in order (``block_ccii``,
+30 samples at tt and fast_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - worst at tt
+     - worst at fast_hot
+     - rest current sigma, tt and fast_hot
+   * - none (c169c54)
+     - 3.846 (sample 26)
+     - 2.955 (sample 26)
+     - 14.3 nA, 14.6 nA
+   * - xpb 8 um by 8 um, xnbb 16 um by 8 um in two fingers
+     - 3.886 (sample 26)
+     - 2.980 (sample 26)
+     - 14.4 nA, 14.6 nA
+   * - xcq 28 um by 28 um (kept)
+     - 4.132 (sample 26)
+     - 3.310 (sample 26)
+     - 14.3 nA, 14.6 nA
+
+The larger replica left the spread where it was. Its small gain came from the nominal rest
+current, which fell from 138.8 nA to 134.8 nA at fast_hot because the 8 um PMOS carries less than
+the 4 um unit at the same W/L, so it was not kept.
+
+The coupling capacitor is now 1.2 pF, and gn takes 0.32 to 0.34 of the swing of g at 20 kHz at
+fast_hot (0.29 to 0.31 before). The pull-down on sample 26 at fast_hot is 641 nA, and with 26 um,
+28 um and 30 um sides the ratio there is 2.955, 3.310 and 3.673. The DC operating point does not
+change. The worst X loop margin is 48.1 deg at fast_hot (cm_0mv, crossover 41.1 kHz) against
+47.9 deg before, and 64.7 deg at slow_cold and 63.8 deg at slow_cold on +-0.4 V against 64.9 deg
+and 63.8 deg (``loop``, extracted core). The ratio without mismatch is 4.16 at fast_hot (3.69
+before). The slew rate at fast_hot falls from 30.1 V/ms to 30.0 V/ms, start-up moves by 2 us at
+most (339 us at slow_cold), and the core's outline is unchanged, because the Miller capacitor sets
+the height of its row. Every sample at tt and fast_hot now holds at least 3.3, so the change was
+kept.
 
 Fault builds racing in the kit's PCell library
 -----------------------------------------------

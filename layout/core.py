@@ -301,7 +301,7 @@ def row_inputs(half, row, x, y):
 
 def row_output(half, row, x, y):
     end = half.follower(row, x, y, "z", "w", "vdd")
-    end = half.capacitor(row, end + 1.5, y, 26.0, "g", "gn")
+    end = half.capacitor(row, end + 1.5, y, 28.0, "g", "gn")
     end = half.capacitor(row, end + 1.5, y, 39.0, "g", "cn")
     end = half.resistor(row, end + 2.0, y, 0.5, 38.9, 9, ["cn", "x"])
     return end
