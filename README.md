@@ -33,46 +33,50 @@ every corner while both halves of each inverter drive fast edges.
 
 ## Results
 
-Figures from `signoff run signoff/busnel.toml` of this revision with the core extracted
-(busnel_core drawn by layout/core.py and extracted by signoff, capacitance only; the bias, the
-resistors and the junctions of busnel_ia as schematic), beside the same configuration's run on
-the schematic with estimated wire loads at 9c22f9c, just before the core was drawn. The worst corner is
-over tt, slow_cold (ss, +-0.325 V, 0 C) and fast_hot (ff, +-0.4 V, 70 C). CMRR and offset are
-over 30 fixed-seed mismatch samples at tt.
+Figures from `signoff run signoff/busnel.toml` in .ci/run on a clean clone at cadd16e, which
+signed off (SIGNOFF PASS), with the core extracted (busnel_core drawn by layout/core.py and
+extracted by signoff, capacitance only; the bias, the resistors and the junctions of busnel_ia as
+schematic). The worst case is over tt, slow_cold (ss, +-0.325 V, 0 C) and fast_hot (ff, +-0.4 V,
+70 C). CMRR and offset are over 30 fixed-seed mismatch samples at tt. The last column is the
+run at 13029de, before the CCII's coupling capacitor went from 1 pF to 1.2 pF. doc/datasheet.rst
+gives min, typ and max, the model's figures beside the transistors', and what an integrator
+needs beyond these rows.
 
-| figure | limit | schematic, worst | extracted core, worst |
+| figure | limit | worst, cadd16e | worst, 13029de |
 |---|---|---|---|
-| differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.15 dB (slow_cold) | 20.14 dB |
-| -3 dB bandwidth into 10 pF | at least 1 kHz | 28.9 kHz (fast_hot) | 26.6 kHz (fast_hot) |
-| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 36.0 uVrms | 35.3 uVrms (fast_hot) |
-| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 81.9 dB | 78.2 dB (sample 16) |
-| THD, 15 mV peak on 10 mV residual | at most -40 dB | -64.5 dB | -63.7 dB (fast_hot) |
-| slew rate, rising and falling | at least 20 V/ms | 31.6 V/ms | 30.1 V/ms (fast_hot) |
-| power at rest, tt | at most 3 uW | 2.19 uW | 2.18 uW |
-| offset, mean and three sigma (stretch) | within 10 mV | -8.9 mV to 8.5 mV | -7.6 mV to 7.0 mV |
-| ECG record error, four beats, tt | at most 10 % | 2.16 % | 2.32 % |
-| ECG beat error with a common-mode step | at most 10 % | 2.67 % | 3.19 % (fast_hot) |
-| phase margin, X loops, vbg replica loop and reference loop | at least 45 deg | 53.8 deg | 47.9 deg (fast_hot) |
-| start-up settling, 10 us and 10 ms ramps | at most 1000 us | 345 us | 339 us (slow_cold) |
-| model bandwidth error | at most 15 % | not built | not built |
+| differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.14 dB (slow_cold) | 20.14 dB |
+| -3 dB bandwidth into 10 pF | at least 1 kHz | 26.6 kHz (fast_hot) | 26.6 kHz |
+| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 35.5 uVrms (fast_hot) | 35.3 uVrms (to 144 Hz) |
+| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 80.2 dB (sample 26) | 78.2 dB |
+| THD, 15 mV peak on 10 mV residual | at most -40 dB | -63.6 dB (fast_hot) | -63.7 dB |
+| slew rate, rising and falling | at least 20 V/ms | 30.0 V/ms (fast_hot) | 30.1 V/ms |
+| power at rest, tt | at most 3 uW | 2.18 uW | 2.18 uW |
+| offset, mean and three sigma (stretch) | within 10 mV | -6.7 mV to 6.9 mV | -7.6 mV to 7.0 mV |
+| ECG record error, four beats, tt | at most 10 % | 2.32 % | 2.32 % |
+| ECG beat error with a common-mode step | at most 10 % | 3.14 % (fast_hot) | 3.19 % |
+| phase margin, X loops, vbg replica loop and reference loop | at least 45 deg | 48.1 deg (fast_hot) | 47.9 deg |
+| start-up settling, 10 us and 10 ms ramps | at most 1000 us | 339 us (slow_cold) | 339 us |
+| model bandwidth error | at most 15 % | 4.5 % (tt) | not built |
 
 The project's own rows, in the same runs:
 
-| row | figure | limit | schematic | extracted core |
+| row | figure | limit | cadd16e | 13029de |
 |---|---|---|---|---|
-| thd_hot_low | THD at fast_hot on +-0.325 V | at most -40 dB | -52.1 dB | -52.0 dB |
-| function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 2.90 % | 3.77 % |
-| thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -52.1 dB | -48.8 dB (sample 26) |
-| stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 62.9 deg | 63.8 deg |
-| ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 3.82 | 3.69 (fast_hot) |
-| ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.18 | 2.955, missed (fast_hot, sample 26) |
-| ccii_zos | Z offset current on 30 samples at tt and fast_hot | within 15 nA | -4.33 nA | -4.62 nA |
-| bias_copy | worst bias copy error | within 15 % | -6.7 % | -6.7 % (fast_hot) |
+| model_gain | the model's gain at 100 Hz | 19.5 dB to 20.5 dB | 20.15 dB to 20.17 dB | not built |
+| thd_hot_low | THD at fast_hot on +-0.325 V | at most -40 dB | -52.0 dB | -52.0 dB |
+| function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 3.72 % | 3.77 % |
+| thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -53.7 dB (sample 14) | -48.8 dB |
+| stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 63.8 deg | 63.8 deg |
+| ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 4.16 (fast_hot) | 3.69 |
+| ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.31 (fast_hot, sample 26) | 2.955, missed |
+| ccii_zos | Z offset current on 30 samples at tt and fast_hot | within 15 nA | -4.62 nA | -4.62 nA |
+| bias_copy | worst bias copy error | within 15 % | -6.7 % (fast_hot) | -6.7 % |
 | vbg_tracking | d(vbg)/d(cm) at fast_hot on +-0.325 V | 0.95 to 1.05 | 0.973 | 0.973 |
 
-The CCII rows come from the block bench, which simulates the CCII's own cell file in both
-columns. ccii_class_ab_mismatch is missed after the CCII's lower PMOS devices were split into two
-fingers for the interleaved layout, and stands in signoff/pending.
+The CCII rows come from the block bench, which simulates the CCII's own cell file. The four
+planted faults of busnel.toml were caught in the same run: the Miller capacitor shorted
+(stability), its nulling resistor wired to z (slew_rise), and the Z inverter at half the X
+inverter's width, which fails both the transistors' gain and the model's gain (14.5 dB on each).
 
 `signoff run signoff/core.toml` judges the drawn core alone and passes: zero DRC errors, an LVS
 match, 77902 um2 and 5.44 pF of extracted wiring capacitance over all nets, a bandwidth of 26.6
@@ -80,16 +84,16 @@ kHz at fast_hot, and the project's own rule measurements (layout/rules.py): 8.6 
 N+ to a substrate tie (LU.b, 20 um), and no wide line on Metal1 to Metal5 or TopMetal2 with a
 neighbour inside its search window. doc/layout.rst describes the floorplan.
 
-Outside CI, `make thd-mismatch` runs THD on 30 samples at slow_cold and fast_hot. Its last run
-on this design gave -50.1 dB at worst (slow_cold, sample 15) and -55.6 dB at fast_hot.
+Outside CI, `make thd-mismatch` runs THD on 30 samples at slow_cold and fast_hot. Its last run,
+at 13029de with the 1 pF coupling capacitor, gave -50.1 dB at worst (slow_cold, sample 15) and
+-55.6 dB at fast_hot. It was not run again on this revision.
 
-Power is judged at tt. At fast_hot it is 2.54 uW (``signoff sim signoff/busnel.toml power
---corner fast_hot``, information only). Every row also holds at the seventeen crossings of
-doc/crossings.rst (`make crossings`, schematic, no samples). The model and the datasheet stand open in signoff/pending. The design review and the failure notes are in
-doc/design_review.rst and doc/failures.rst.
+Power is judged at tt. The crossings of doc/crossings.rst (`make crossings`, schematic, no
+samples) were run before the core was drawn and not again on this revision. The design review and
+the failure notes are in doc/design_review.rst and doc/failures.rst.
 
-`make noise-shares` gives the OTAs 93.3 % of the input-referred noise power at tt and the
-CCIIs 6.6 %.
+`make noise-shares` gave the OTAs 93.6 % of the input-referred noise power at tt and the
+CCIIs 6.2 % (run at 4b4d00b, before the coupling capacitor change).
 
 The start-up bench bands z1, z2, x1 and x2 in place of the inverters' NMOS gate node, which is
 inside the drawn core. These nodes settle well before that gate does, because the X loop holds
@@ -102,7 +106,7 @@ The fast ramp's figure at tt fell from 232.7 us, set by the gate, to 203.6 us, s
 |---|---|
 | busnel_bias | NMOS unit that sinks the 20 nA reference with its drain held at vbp by a small amplifier, a PMOS diode, self-biased cascode branches, and the cm follower and input-device replica that make vbg (the follower loop is brought out as fd and fg, the reference amplifier's input as ri) |
 | busnel_ota | bulk-driven class-AB current-mirror OTA: 600 nA tail, main pair 200 nA, sense pair 100 nA, cross-coupled sinks, cascoded output |
-| busnel_ccii | two self-cascoded inverters, PMOS gates on g and NMOS gates on a shared node coupled from g by 1 pF and held at a replica finger's gate by a MOS pass device, 140 nA of rest current from the reference at every corner, Miller capacitor with an rhigh nulling resistor |
+| busnel_ccii | two self-cascoded inverters, PMOS gates on g and NMOS gates on a shared node coupled from g by 1.2 pF and held at a replica finger's gate by a MOS pass device, 140 nA of rest current from the reference at every corner, Miller capacitor with an rhigh nulling resistor |
 | busnel_buffer | NMOS source follower with its bulk on its source in an isolated p-well, 15-unit sink |
 | busnel_cfoa | OTA, CCII and buffer, with X brought out as the inverter's output (x) and the OTA's sense input (xs) |
 | busnel_core | the two CFOAs, drawn as one cell |
@@ -147,9 +151,20 @@ isolbox of the drawn follower, 0.47 pF to vdd at tt. The kit characterises ddnwp
 junction of its isolbox (an n-well ring over nBuLay), the closest model that it has of a plain
 n-well. The block benches of the CCII and the buffer place the same junctions on x and on the output.
 
+## Model
+
+model/busnel.py is a small-signal model of the amplifier in the symbols of the design review
+(alpha, beta, r_x, r_z, C_Z, gm_X, R_G, R_Z), and model/bench.py is the command bench ``model``.
+At each corner the bench runs the block benches in model/ on the cell files, adds the extracted
+core's wiring, computes the gain, bandwidth, noise, offset and CMRR, passes the ten-second record
+of tests/cases through the model, and runs the extracted amplifier beside it. It prints the
+model's bandwidth error (the model_bw row) and the model's gain (the model_gain row). A parameter
+that a block bench does not print stops the bench with an error that names it. The equations
+and the model's figures are in doc/datasheet.rst.
+
 ## Use
 
-The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and pytest,
+The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest,
 and `signoff`, the project's sign-off command. `signoff run` judges every configuration in
 signoff/ against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
