@@ -300,10 +300,7 @@ These figures come from benches of their own (benches/psrr.sp, cm_range.sp, out_
 recovery.sp and idle.sp), which ``make integrator`` runs with ``signoff sim``. No row gates
 them. Each simulates the whole amplifier with the core extracted behind the fixture, except the
 per-block currents, which come from a schematic copy. The table is from ``make integrator`` at
-4d427a6, one revision before the CCII's coupling capacitor went from 1 pF to 1.2 pF. That
-capacitor acts mostly on fast edges. The PSRR corner figures of the same bench at cadd16e (10 mV
-residual) agree within 0.1 dB at 50 Hz and are up to 1.6 dB higher at 1 kHz. The rest of the run
-at cadd16e had not finished when this sheet was written.
+cadd16e.
 
 .. list-table::
    :header-rows: 1
@@ -316,39 +313,39 @@ at cadd16e had not finished when this sheet was written.
      - unit
    * - PSRR, vdd, 50 Hz
      - 30 mismatch samples at tt, worst (mean)
-     - 67.8 (81.2)
+     - 72.1 (81.6)
      -
      -
      - dB
    * - PSRR, vdd, 1 kHz
      - the same
-     - 58.5 (67.4)
+     - 54.4 (64.4)
      -
      -
      - dB
    * - PSRR, vss, 50 Hz
      - the same
-     - 67.6 (80.7)
+     - 71.4 (80.5)
      -
      -
      - dB
    * - PSRR, vss, 1 kHz
      - the same
-     - 58.3 (67.1)
+     - 54.1 (64.7)
      -
      -
      - dB
    * - PSRR, vdd, 50 Hz and 1 kHz
      - 10 mV residual, no mismatch
-     - 68.3, 73.0
-     - 68.3, 72.1
-     - 69.1, 75.4
+     - 68.3, 74.5
+     - 68.3, 73.5
+     - 69.1, 74.5
      - dB
    * - PSRR, vss, 50 Hz and 1 kHz
      - 10 mV residual, no mismatch
-     - 67.1, 72.1
-     - 66.9, 69.7
-     - 68.1, 79.3
+     - 67.1, 73.6
+     - 66.9, 70.5
+     - 68.1, 78.8
      - dB
    * - input common-mode range
      - DC at the pins, gain within 19.5 dB to 20.5 dB
