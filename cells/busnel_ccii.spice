@@ -23,7 +23,7 @@ xnba nb gb vss vss sg13_lv_nmos w=1u l=24u
 
 * gate coupling and its dc path
 * xnps conducts u_t over xnrd's current at rest, about 8 mohm, so gn settles in tens of us
-xcq g gn cap_cmim w=28u l=28u $ 1.2 pf, gn takes a third of the swing of g at 20 khz. 1 pf left the worst mismatch samples' pull-down under three times the rest current
+xcq g gn cap_cmim w=28u l=28u $ 1.2 pf, gn takes 0.36 of the swing of g at 20 khz. 1 pf left the worst mismatch samples' pull-down under three times the rest current
 xpr gr vbp vdd vdd sg13_lv_pmos w=1u l=8u $ 3 na
 xnrd gr gr gb vss sg13_lv_nmos w=1u l=10u $ weak inversion at 3 na
 xnps gb gr gn vss sg13_lv_nmos w=1u l=10u $ same size and bias as xnrd

@@ -289,12 +289,8 @@ def record_through_model(amplifier, worst, electrode):
 
     # differential path of the model, and the worst sample's common-mode gain at 50 hz
     (alpha_1, k_1), (alpha_2, k_2) = worst["sides"]
-    s_mains = 2j * math.pi * 50.0
-    conductance = 2 / amplifier.R_G
-    midpoint = 1 / (amplifier.R_G / 4 + 1 / (s_mains * amplifier.passives["C_ret"]))
-    x_1, x_2 = alpha_1, alpha_2
-    v_m = conductance * (x_1 + x_2) / (2 * conductance + midpoint)
-    common_gain = k_1 * conductance * (x_1 - v_m) - k_2 * conductance * (x_2 - v_m)
+    common_gain = busnel.sides_output(alpha_1, alpha_2, k_1, k_2, amplifier.R_G, amplifier.passives["C_ret"],
+                                      50.0, 1.0, 1.0)
     output = busnel.filter_record(time, pin_d, amplifier.differential_gain)
     output = output + busnel.filter_record(time, pin_c, lambda f: np.full(f.shape, common_gain))
     return time, differential, pin_d, output

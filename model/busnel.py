@@ -328,8 +328,8 @@ def integrated_rms(frequency, density, low=0.5, high=150.0):
     return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))))
 
 
-def cmrr_from_sides(alpha_1, alpha_2, k_1, k_2, R_G, C_ret, frequency):
-    """CMRR (dB) of two sides given each one's alpha and its transimpedance k = beta Z_Z A_buf.
+def sides_output(alpha_1, alpha_2, k_1, k_2, R_G, C_ret, frequency, v_1, v_2):
+    """Differential output of two sides given each one's alpha and its transimpedance k = beta Z_Z A_buf.
 
     Each x follows its pin by alpha, R_G's halves return to the midpoint, which sees R_G/4 and
     C_ret to ground, and each output is k times its own x current.
@@ -340,14 +340,16 @@ def cmrr_from_sides(alpha_1, alpha_2, k_1, k_2, R_G, C_ret, frequency):
     s = 2j * math.pi * frequency
     conductance = 2 / R_G
     midpoint = 1 / (R_G / 4 + 1 / (s * C_ret))
+    x_1, x_2 = alpha_1 * v_1, alpha_2 * v_2
+    v_m = conductance * (x_1 + x_2) / (2 * conductance + midpoint)
+    return k_1 * conductance * (x_1 - v_m) - k_2 * conductance * (x_2 - v_m)
 
-    def output(v_1, v_2):
-        x_1, x_2 = alpha_1 * v_1, alpha_2 * v_2
-        v_m = conductance * (x_1 + x_2) / (2 * conductance + midpoint)
-        return k_1 * conductance * (x_1 - v_m) - k_2 * conductance * (x_2 - v_m)
 
-    differential = abs(output(0.5, -0.5))
-    common = abs(output(1.0, 1.0))
+def cmrr_from_sides(alpha_1, alpha_2, k_1, k_2, R_G, C_ret, frequency):
+    """CMRR (dB) of two sides, from sides_output."""
+    sides = (alpha_1, alpha_2, k_1, k_2, R_G, C_ret, frequency)
+    differential = abs(sides_output(*sides, 0.5, -0.5))
+    common = abs(sides_output(*sides, 1.0, 1.0))
     if common <= 1e-12 * differential:
         return math.inf
     return 20 * math.log10(differential / common)

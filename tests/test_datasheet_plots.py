@@ -8,32 +8,16 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import measure  # noqa: E402
 import plots  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from plots import PlotError  # noqa: E402
+from test_measure import write_wrdata  # noqa: E402
 
 MODEL_AC_HEADER = "frequency_hz model_re model_im transistor_re transistor_im"
 MODEL_ECG_HEADER = "time_s input_v output_v"
-
-
-def write_wrdata(path, scale, columns):
-    names = [scale[0]]
-    data = [np.asarray(scale[1], float)]
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values.astype(float))
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in zip(*data):
-        lines.append(" " + "".join(f"{value: .10e} " for value in row))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_lines(path, *lines):

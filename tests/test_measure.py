@@ -29,7 +29,8 @@ def write_wrdata(path, scale, columns):
             data.append(values.astype(float))
     lines = [" " + "".join(f"{name:<16}" for name in names)]
     for row in zip(*data):
-        lines.append(" " + "".join(f"{value: .8e} " for value in row))
+        lines.append(" " + "".join(f"{value: .10e} " for value in row))
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
 
