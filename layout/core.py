@@ -212,8 +212,8 @@ def row_sense_mirrors(half, row, x, y):
     start = x + 1.2
     end = start
     for name in ["xn1", "xn7", "xn2", "xn8", "xn8", "xn2", "xn7", "xn1"]:
-        width = 1.75 if name in ("xn1", "xn2") else 1.4
-        end = half.fingers(row, end, y + 0.9, "nmos", width, 28.0, [name], nets)
+        width = 3.5 if name in ("xn1", "xn2") else 2.8
+        end = half.fingers(row, end, y + 0.9, "nmos", width, 20.0, [name], nets)
     half.tap(row, x, end, y, "vss", well=False)
     return end
 
@@ -221,7 +221,7 @@ def row_sense_mirrors(half, row, x, y):
 def row_main_mirrors(half, row, x, y):
     nets = {"xn3": ("vss", "d3", "d3"), "xn4": ("vss", "d4", "d4"),
             "xn5": ("vss", "n5", "d3"), "xn6": ("vss", "n6", "d4")}
-    end = half.fingers(row, x + 1.2, y + 0.9, "nmos", 2.0, 16.0,
+    end = half.fingers(row, x + 1.2, y + 0.9, "nmos", 2.5, 16.0,
                        ["xn3", "xn5", "xn6", "xn4", "xn4", "xn6", "xn5", "xn3"], nets)
     end = half.mos(row, "nmos", end + 1.5, y + 0.9, 12.0, 2.0, 6,
                    ["n5", "a"] * 3 + ["n5"], "vbnc") + 0.5
