@@ -109,13 +109,12 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/busnel.toml`` of .ci/run in a clean clone at
-cadd16e, which signed off (SIGNOFF PASS). The core is extracted by Magic (capacitance only), and
-the bias block, the resistors and the well junctions of busnel_ia are schematic. Min and max are
-over the three corners of the specification: tt (tt, +-0.35 V, 27 C), slow_cold (ss, +-0.325 V,
-0 C, resistors and capacitors wcs) and fast_hot (ff, +-0.4 V, 70 C, bcs). Typ is tt. The loads
-are 10 pF on each output, and the inputs are driven through the electrode model and the coupling
-above.
+The figures below come from ``signoff run signoff/busnel.toml`` at ecdbcf6. The core is extracted
+by Magic (capacitance only), and the bias block, the resistors and the well junctions of busnel_ia
+are schematic. Min and max are over the three corners of the specification: tt (tt, +-0.35 V,
+27 C), slow_cold (ss, +-0.325 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, +-0.4 V,
+70 C, bcs). Typ is tt. The loads are 10 pF on each output, and the inputs are driven through the
+electrode model and the coupling above.
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +135,30 @@ above.
      - extracted
    * - -3 dB bandwidth
      - residual 0 mV and 10 mV
-     - 26.6
-     - 48.3
-     - 62.3
+     - 26.2
+     - 47.7
+     - 61.7
      - kHz
      - extracted
    * - input-referred noise
      - 0.5 Hz to 150 Hz, at the electrodes
-     - 34.4
-     - 34.4
-     - 35.5
+     - 34.2
+     - 34.2
+     - 35.2
      - uVrms
      - extracted, .noise
    * - CMRR
-     - 50 Hz, 30 mismatch samples at tt (worst, mean)
-     - 80.2
-     - 88.0
+     - 50 Hz, 1 V common mode at the electrodes, residual 0, 30 mismatch samples at tt (worst,
+       mean)
+     - 83.1
+     - 89.8
+     -
+     - dB
+     - extracted
+   * - CMRR, +-0.325 V
+     - the same at fast_hot
+     - 64.2
+     - 76.9
      -
      - dB
      - extracted
@@ -159,7 +166,7 @@ above.
      - 15 mV peak at 100 Hz on 10 mV residual
      - -68.5
      - -68.5
-     - -63.6
+     - -63.4
      - dB
      - extracted
    * - THD, +-0.325 V
@@ -173,61 +180,61 @@ above.
      - tt, 70 C
      -
      -
-     - -53.7
+     - -50.3
      - dB
      - extracted
    * - slew rate, rising
      - -25 mV to +25 mV at the pins
-     - 30.0
-     - 46.5
-     - 51.6
+     - 29.4
+     - 46.1
+     - 51.3
      - V/ms
      - extracted
    * - slew rate, falling
      - +25 mV to -25 mV at the pins
-     - 30.1
-     - 46.7
-     - 51.6
+     - 29.5
+     - 46.1
+     - 51.4
      - V/ms
      - extracted
    * - power at rest
      - tt, both rails, from a transient
      -
-     - 2.18
+     - 2.19
      -
      - uW
      - extracted
    * - input offset, untrimmed
      - 30 mismatch samples at tt, mean -3 sigma and +3 sigma
-     - -6.74
-     - 0.08
-     - 6.91
+     - -6.88
+     - 0.33
+     - 7.54
      - mV
      - extracted
    * - ECG record error
      - four beats, 50 mV of 50 Hz common mode, tt
      -
-     - 2.32
+     - 2.31
      -
      - %
      - extracted
    * - ECG beat error
      - one beat with a common-mode step
      - 2.43
-     - 2.60
-     - 3.14
+     - 2.59
+     - 3.12
      - %
      - extracted
    * - ECG beat error, +-0.325 V
      - fast_hot
      -
      -
-     - 3.72
+     - 3.12
      - %
      - extracted
    * - phase margin, X loops and bias loops
      - residual 0 mV and 10 mV, differential and common mode
-     - 48.1
+     - 48.6
      - 70.1
      -
      - deg
@@ -242,7 +249,7 @@ above.
    * - start-up
      - supply ramps of 10 us and 10 ms, to every bias current and both outputs settled
      - 136
-     - 255
+     - 254
      - 339
      - us
      - extracted
@@ -263,14 +270,14 @@ The CCII's own rows, from its block bench on the cell (schematic) in the same ru
      - unit
    * - class AB ratio, peak drive over rest current of the X inverter
      - 0.25 V step of y
-     - 4.16
-     - 5.46
-     - 5.46
+     - 4.22
+     - 5.53
+     - 5.53
      -
    * - class AB ratio, 30 mismatch samples
      - tt and fast_hot
-     - 3.31
-     - 4.69 (mean)
+     - 3.38
+     - 4.74 (mean)
      -
      -
    * - Z offset current, 30 mismatch samples
@@ -299,8 +306,8 @@ Application figures
 These figures come from benches of their own (benches/psrr.sp, cm_range.sp, out_range.sp,
 recovery.sp and idle.sp), which ``make integrator`` runs with ``signoff sim``. No row gates
 them. Each simulates the whole amplifier with the core extracted behind the fixture, except the
-per-block currents, which come from a schematic copy. The table is from ``make integrator`` at
-cadd16e.
+per-block currents, which come from a schematic copy. The table is from the runs of ``make
+integrator`` at ecdbcf6.
 
 .. list-table::
    :header-rows: 1
@@ -313,25 +320,25 @@ cadd16e.
      - unit
    * - PSRR, vdd, 50 Hz
      - 30 mismatch samples at tt, worst (mean)
-     - 72.1 (81.6)
+     - 68.5 (81.8)
      -
      -
      - dB
    * - PSRR, vdd, 1 kHz
      - the same
-     - 54.4 (64.4)
+     - 55.2 (67.4)
      -
      -
      - dB
    * - PSRR, vss, 50 Hz
      - the same
-     - 71.4 (80.5)
+     - 69.3 (82.8)
      -
      -
      - dB
    * - PSRR, vss, 1 kHz
      - the same
-     - 54.1 (64.7)
+     - 54.9 (67.0)
      -
      -
      - dB
@@ -339,25 +346,25 @@ cadd16e.
      - 10 mV residual, no mismatch
      - 68.3, 74.5
      - 68.3, 73.5
-     - 69.1, 74.5
+     - 69.1, 74.3
      - dB
    * - PSRR, vss, 50 Hz and 1 kHz
      - 10 mV residual, no mismatch
-     - 67.1, 73.6
-     - 66.9, 70.5
-     - 68.1, 78.8
+     - 67.1, 73.7
+     - 66.9, 70.6
+     - 68.1, 78.5
      - dB
    * - input common-mode range
      - DC at the pins, gain within 19.5 dB to 20.5 dB
-     - -241 to 238
+     - -240 to 238
      - -216 to 151
-     - -302 to 280
+     - not measured
      - mV
    * - largest residual DC
      - differential DC at the pins, gain within 19.5 dB to 20.5 dB
      - 37.1
      - 31.3
-     - 39.3
+     - not measured
      - mV
    * - output range at 1 % THD, outp
      - excursion from rest, 100 Hz, 10 mV residual
@@ -387,19 +394,19 @@ cadd16e.
      - after the same step
      - 1.72
      - 2.00
-     - 1.63
+     - 1.64
      - s
    * - idle current from vdd
      - whole amplifier, extracted
-     - 3095
-     - 3045
-     - 3139
+     - 3107
+     - 3055
+     - 3150
      - nA
    * - per OTA, CCII, buffer
      - schematic copy, each block's own branch
-     - 846, 303, 289
-     - 841, 302, 289
-     - 836, 301, 280
+     - 852, 303, 289
+     - 846, 302, 289
+     - 841, 301, 280
      - nA
    * - bias block, dividers, reference
      - the same
@@ -411,10 +418,12 @@ cadd16e.
 PSRR is the differential gain over the differential output per volt of ripple on one rail. The
 Z dividers return to the rails, so ripple reaches the output in proportion to the two sides'
 difference, and a die without mismatch at zero residual shows only the drawn core's asymmetry
-(above 140 dB), which is why the table gives the mismatch samples and the 10 mV residual. The
+(above 125 dB), which is why the table gives the mismatch samples and the 10 mV residual. The
 common-mode range is found by moving the reference of both 20 MOhm returns, because the coupling
-blocks the electrodes' DC, and by the gain alone (CMRR and THD at its ends are not judged). The
-recovery is set by the coupling's 2 s time constant, to which the amplifier adds 35 ms to 40 ms.
+blocks the electrodes' DC, and by the gain alone (CMRR and THD at its ends are not judged). At
+fast_hot the run gave no figures, because the operating point of one step of the common-mode
+sweep (-264 mV) did not converge, and a run with a simulator error is void. The
+recovery is set by the coupling's 2 s time constant, to which the amplifier adds 34 ms to 39 ms.
 Start-up is in the electrical characteristics (339 us at most).
 
 Model
@@ -445,7 +454,8 @@ inverter's transconductance, which rises above the corner of the NMOS gates' cou
 beta(s) = gm_Z (Y_X + a) / ((gm_X - a) 2/R_G) carries the zero of the Miller current. The
 common-mode path uses the R_G midpoint's return (R_G/4 in series with 30 pF).
 
-The model's figures beside the transistors' at each corner, from the same run (bench ``model``):
+The model's figures beside the transistors' at each corner, from ``signoff sim`` of the bench
+``model`` at ecdbcf6:
 
 .. list-table::
    :header-rows: 1
@@ -467,77 +477,78 @@ The model's figures beside the transistors' at each corner, from the same run (b
      - 20.16
    * - -3 dB bandwidth (kHz)
      - model
-     - 46.7
-     - 64.2
-     - 27.2
+     - 46.0
+     - 63.3
+     - 26.7
    * -
      - extracted
-     - 48.9
-     - 62.3
-     - 27.4
+     - 48.2
+     - 61.7
+     - 26.9
    * - bandwidth error (%, at most 15)
      - model against extracted
-     - 4.5
-     - 3.1
+     - 4.7
+     - 2.6
      - 0.9
    * - input noise, 0.5 Hz to 150 Hz (uVrms)
      - model
-     - 34.39
-     - 34.55
-     - 35.43
+     - 34.14
+     - 34.31
+     - 35.14
    * -
      - extracted
-     - 34.41
-     - 34.57
-     - 35.46
+     - 34.15
+     - 34.33
+     - 35.16
    * - CMRR at 50 Hz on the worst of 30 samples (dB)
      - model
-     - 69.0
-     - 70.2
-     - 70.3
+     - 81.7
+     - 78.0
+     - 65.0
    * -
      - extracted
-     - 80.2
-     - 75.6
-     - 80.8
+     - 83.1
+     - 77.8
+     - 87.0
    * - worst CMRR sample
      -
-     - 26
-     - 26
-     - 30
+     - 2
+     - 10
+     - 1
    * - offset sigma, two sides (mV)
      - model
+     - 2.85
+     - 2.82
      - 2.90
-     - 2.87
-     - 2.97
    * - power at rest (uW)
      - model, block currents
-     - 2.09
-     - 1.93
+     - 2.10
+     - 1.94
      - 2.36
    * - alpha, beta at 100 Hz
      - model
-     - 0.9988, 1.0008
-     - 0.9992, 1.0012
-     - 0.9969, 1.0006
+     - 0.9987, 1.0008
+     - 0.9991, 1.0012
+     - 0.9967, 1.0006
 
 The model's noise adds the two CFOAs' input-referred densities from ``.noise`` of one CFOA
 (model/noise.sp) and the thermal noise of the electrode model and the 20 MOhm returns, referred
 to the electrodes through the coupling. Its offset sigma is one CFOA's output shift over 30
 mismatch samples of model/offset.sp, referred to the input and taken twice in power for the two
-sides. The transistors' offset row gives a sigma of 2.28 mV (mean 0.08 mV, three sigma 6.83 mV),
-so the model's figure is about a quarter high. Power is the rails times the block benches' supply
+sides. The transistors' offset row gives a sigma of 2.40 mV (mean 0.33 mV, three sigma 7.21 mV),
+so the model's figure is about a fifth high. Power is the rails times the block benches' supply
 currents. It leaves out the 20 nA reference and the dividers' current, and reads 4 % under the
 power row at tt.
 
 The model's CMRR takes each side's alpha and its transimpedance (beta Z_Z A_buf) from the
 differential drive of the whole amplifier on the worst CMRR sample, which the bench finds
 itself over 30 samples at the corner, and predicts the common-mode output from them through the
-R_G midpoint's return. It reads 5 dB to 11 dB under the transistors. The model leaves out each
+R_G midpoint's return. It reads 1.5 dB under the transistors at tt, 0.2 dB over them at
+slow_cold and 22 dB under them at fast_hot. The model leaves out each
 side's own mismatch of the x node's conductance (the X inverter's output and the OTA's input),
 whose common-mode current the Z inverter copies, and on a given die that term can cancel part of
-the alpha term. The model's CMRR is therefore a pessimistic estimate, and the CMRR row is judged
-on the transistors alone.
+the alpha term. The model's CMRR is therefore an estimate, and the CMRR rows are judged on the
+transistors alone.
 
 Ten-second ECG record
 ~~~~~~~~~~~~~~~~~~~~~
@@ -558,58 +569,58 @@ differential input at the pins:
      - slow_cold
      - fast_hot
    * - rms error (%)
-     - 4.27
-     - 3.66
-     - 3.70
+     - 2.15
+     - 2.11
+     - 6.28
    * - 50 Hz residual at the output, referred to the input (uV)
-     - 17.9
-     - 15.5
-     - 14.9
+     - 3.9
+     - 6.0
+     - 28.4
    * - gain on the R waves
+     - 10.20
+     - 10.17
      - 10.21
-     - 10.18
-     - 10.19
 
-The R-wave gain is 10.2, the amplifier's own gain of 20.17 dB. The rms error is that 2 % of gain
-above ten and the 50 Hz residual, which the electrode imbalance and the worst sample's sides
-leave. The transistors' four-beat record at tt gives 2.32 % (ECG record error
-above).
+The R-wave gain is 10.2, the amplifier's own gain of 20.17 dB. At tt and slow_cold the rms error
+is mostly that 2 % of gain above ten. At fast_hot the 50 Hz residual, which the electrode
+imbalance and the worst sample's sides leave, adds to it, because the model's CMRR on that
+sample is 65 dB. The transistors' four-beat record at tt gives 2.31 % (ECG record error above).
 
 Typical curves
 --------------
 
-The curves are drawn by doc/plots.py from the runs of ``make datasheet`` at cadd16e, which runs
+The curves are drawn by doc/plots.py from the runs of ``make datasheet`` at ecdbcf6, which runs
 the ac, noise, thd, slew and ecg benches with the core extracted, the ac bench on the schematic
 core, and the model bench, at tt, slow_cold and fast_hot.
 
 .. image:: img/gain.png
 
 Differential gain at residual 0 mV: extracted core (solid), schematic core with no wire load
-(dashed) and model (dotted). The -3 dB points are 48.9 kHz, 62.3 kHz and 27.4 kHz extracted,
-65.9 kHz, 90.9 kHz and 30.5 kHz on the schematic, and 46.7 kHz, 64.2 kHz and 27.2 kHz in the
+(dashed) and model (dotted). The -3 dB points are 48.2 kHz, 61.7 kHz and 26.9 kHz extracted,
+65.1 kHz, 90.1 kHz and 29.9 kHz on the schematic, and 46.0 kHz, 63.3 kHz and 26.7 kHz in the
 model, at tt, slow_cold and fast_hot.
 
 .. image:: img/noise.png
 
-Input-referred noise density at the electrodes, extracted: 4.46 uV/rtHz, 4.50 uV/rtHz and
-4.58 uV/rtHz at 10 Hz at tt, slow_cold and fast_hot. The OTAs' input pairs and mirrors give most
+Input-referred noise density at the electrodes, extracted: 4.43 uV/rtHz, 4.46 uV/rtHz and
+4.54 uV/rtHz at 10 Hz at tt, slow_cold and fast_hot. The OTAs' input pairs and mirrors give most
 of it (93.6 % of the power at tt in ``make noise-shares`` at 4b4d00b, schematic).
 
 .. image:: img/thd.png
 
 Spectrum of the differential output for 15 mV peak at 100 Hz on 10 mV of residual, extracted,
-relative to the fundamental: THD -68.5 dB, -64.1 dB and -63.6 dB at tt, slow_cold and fast_hot.
+relative to the fundamental: THD -68.5 dB, -64.1 dB and -63.4 dB at tt, slow_cold and fast_hot.
 
 .. image:: img/step.png
 
 Step response of the slew bench, -25 mV to +25 mV at the pins and back, extracted. The 10 % to
-90 % times are 8.7 us, 7.9 us and 13.5 us on both edges at tt, slow_cold and fast_hot.
+90 % times are 8.8 us, 7.9 us and 13.8 us on both edges at tt, slow_cold and fast_hot.
 
 .. image:: img/ecg.png
 
 Above, the model's ten-second record at tt, judged after the ecg bench's settling time of 50 ms
-(4.05 %; the model bench judges it after 0.5 s and gives 4.27 %). Below, the transistors' four
-beats at tt with the core extracted (2.32 %). Each output is drawn against ten times its
+(2.13 %; the model bench judges it after 0.5 s and gives 2.15 %). Below, the transistors' four
+beats at tt with the core extracted (2.31 %). Each output is drawn against ten times its
 differential input at the pins.
 
 Layout
@@ -617,8 +628,8 @@ Layout
 
 .. image:: img/core.png
 
-The core is 506.7 um by 153.8 um (77902 um2) with 5.44 pF of extracted wiring capacitance over
-all nets. ``signoff run signoff/core.toml`` at cadd16e passes: zero DRC errors, an LVS match, and
+The core is 497.7 um by 156.0 um (77638 um2) with 5.43 pF of extracted wiring capacitance over
+all nets. ``signoff run signoff/core.toml`` at ecdbcf6 passes: zero DRC errors, an LVS match, and
 the project's own rule measurements of layout/rules.py (8.6 um at most from N+ to a substrate
 tie, no wide metal line with a neighbour inside its spacing window). doc/layout.rst describes the
 floorplan and the matching.
@@ -626,12 +637,12 @@ floorplan and the matching.
 Verification
 ------------
 
-Every figure above is from a run named beside it. The CI run at cadd16e also planted four circuit
-faults in copies of the project and saw each fail its row: the Miller capacitor shorted
-(stability, 5.9 deg at slow_cold), its nulling resistor wired to z (slew, 5.9 V/ms at
-slow_cold), and the Z inverter drawn at half the X inverter's width, which fails the transistors'
-gain and the model's gain alike (14.42 dB on each at slow_cold, 14.42 dB to 14.52 dB over the
-corners, with the core rebuilt from the patched layout script). A layout fault, a sense device
-drawn in the other input's well, fails LVS in core.toml. Not run on this revision: the crossings
+Every figure above is from a run named beside it. ``signoff run --only faults`` at ecdbcf6
+planted four circuit faults in copies of the project and saw each fail its row: the Miller
+capacitor shorted (stability, 6.2 deg at slow_cold), its nulling resistor wired to z (slew,
+5.9 V/ms at slow_cold), and the Z inverter drawn at half the X inverter's width, which fails the
+transistors' gain and the model's gain alike (14.42 dB on each at slow_cold, 14.42 dB to
+14.52 dB over the corners, with the core rebuilt from the patched layout script). A layout
+fault, a sense device drawn in the other input's well, fails LVS in core.toml at ecdbcf6. Not run on this revision: the crossings
 of doc/crossings.rst (last run before the core was drawn) and ``make thd-mismatch`` (last run at
 13029de).

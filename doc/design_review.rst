@@ -297,3 +297,21 @@ this revision, and the last column names the run that covers it.
      - benches measure another operating point
      - Comments and both benches follow the divider.
      - ``bias_copy`` (-6.7 % at fast_hot), ``block_ota``
+
+Cases found at crossings of the drawn design
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - CMRR at ff, +-0.325 V, 70 C: 53.3 dB on sample 15, extracted.
+     - fails CMRR
+     - OTA NMOS diodes, copies and sinks at more W/L, so the input pairs keep V_DS.
+     - row ``cmrr_hot_low`` (64.2 dB)

@@ -545,3 +545,54 @@ A stray line taken as a figure
 A warning from numpy that quoted the source line ``table = np.loadtxt(...)`` reached the model
 bench's output, and signoff read it as a figure named table. The bench now reads the record
 without numpy's text reader and turns every warning into an error, which stops the run.
+
+CMRR at fast and hot on the lowest rails
+----------------------------------------
+
+At ff, +-0.325 V and 70 C the worst of the cmrr row's 30 samples gave 53.3 dB with the core
+extracted (sample 15) and 51.0 dB on the schematic (sample 16), against 55 dB. The OTA's sense
+pair kept 13 mV and its main pair 34 mV of V_DS over V_DSsat there. The common mode moves cs
+with it but not the NMOS diodes' gates (d1 to d4), so it changed the pairs' V_DS one for one,
+and on a mismatched die the two sides' currents followed it unequally. The project row
+``cmrr_hot_low`` holds the cmrr bench at that crossing.
+
+The fix lowers d1 to d4 with more W/L in the NMOS diodes, their copies and the sinks, at no
+less area, so that the offset does not grow. Worst of 30 samples at the crossing, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS sizes
+     - CMRR
+     - offset, three sigma at tt
+     - margin of the sinks xn7, xn8
+   * - before: xn1, xn2 3.5/28, xn7, xn8 2.8/28, xn3 to xn6 4/16
+     - 51.0 dB
+     - -8.0 mV to 9.1 mV
+     - 5.4 mV
+   * - 1: xn1, xn2 5/20, xn7, xn8 4/20
+     - 57.6 dB
+     - not run
+     - 15.2 mV
+   * - 2: xn1, xn2 6/16, xn7, xn8 4.8/16
+     - 58.1 dB
+     - not run
+     - 18.6 mV
+   * - 3: as 2, xn3 to xn6 4.9/13
+     - 65.3 dB
+     - -8.8 mV to 10.3 mV
+     - 0.6 mV
+   * - 3: xn1, xn2 7/20, xn7, xn8 5.6/20, xn3 to xn6 6/16
+     - 68.3 dB
+     - -7.5 mV to 8.7 mV
+     - -3.4 mV
+   * - 3: as above, xn3 to xn6 5/16 (kept)
+     - 63.8 dB
+     - -7.8 mV to 8.9 mV
+     - 6.5 mV
+
+Widening the sense diodes alone freed the sense pair, but the main pair then set the error.
+Lowering d3 and d4 also lowers the V_DS of the sinks, whose drains they are, so the main diodes
+stop at w/l 0.31, where the sinks keep a little more margin than before. Raising vbg through the
+replica's density was not taken, because it raises cs at every corner and the tail keeps only
+15.6 mV at slow_cold at the top of the common-mode range (``block_bias``).

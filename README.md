@@ -33,56 +33,61 @@ every corner while both halves of each inverter drive fast edges.
 
 ## Results
 
-Figures from `signoff run signoff/busnel.toml` in .ci/run on a clean clone at cadd16e, which
-signed off (SIGNOFF PASS), with the core extracted (busnel_core drawn by layout/core.py and
-extracted by signoff, capacitance only; the bias, the resistors and the junctions of busnel_ia as
-schematic). The worst case is over tt, slow_cold (ss, +-0.325 V, 0 C) and fast_hot (ff, +-0.4 V,
-70 C). CMRR and offset are over 30 fixed-seed mismatch samples at tt. The last column is the
-run at 13029de, before the CCII's coupling capacitor went from 1 pF to 1.2 pF. doc/datasheet.rst
-gives min, typ and max, the model's figures beside the transistors', and what an integrator
-needs beyond these rows.
+Figures from `signoff run signoff/busnel.toml` at ecdbcf6, with the core extracted (busnel_core
+drawn by layout/core.py and extracted by signoff, capacitance only; the bias, the resistors and
+the junctions of busnel_ia as schematic), and the model rows from `signoff sim` of the model
+bench at the same revision. The worst case is over tt, slow_cold (ss, +-0.325 V, 0 C) and
+fast_hot (ff, +-0.4 V, 70 C). Offset is over 30 fixed-seed mismatch samples at tt. The last
+column is the CI run at cadd16e, before the OTA's NMOS diodes, copies and sinks were resized for
+the input pairs' drain-source room. doc/datasheet.rst gives min, typ and max, the model's
+figures beside the transistors', and what an integrator needs beyond these rows.
 
-| figure | limit | worst, cadd16e | worst, 13029de |
+| figure | limit | worst, ecdbcf6 | worst, cadd16e |
 |---|---|---|---|
 | differential gain at 100 Hz | 19.5 dB to 20.5 dB | 20.14 dB (slow_cold) | 20.14 dB |
-| -3 dB bandwidth into 10 pF | at least 1 kHz | 26.6 kHz (fast_hot) | 26.6 kHz |
-| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 35.5 uVrms (fast_hot) | 35.3 uVrms (to 144 Hz) |
-| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 80.2 dB (sample 26) | 78.2 dB |
-| THD, 15 mV peak on 10 mV residual | at most -40 dB | -63.6 dB (fast_hot) | -63.7 dB |
-| slew rate, rising and falling | at least 20 V/ms | 30.0 V/ms (fast_hot) | 30.1 V/ms |
-| power at rest, tt | at most 3 uW | 2.18 uW | 2.18 uW |
-| offset, mean and three sigma (stretch) | within 10 mV | -6.7 mV to 6.9 mV | -7.6 mV to 7.0 mV |
-| ECG record error, four beats, tt | at most 10 % | 2.32 % | 2.32 % |
-| ECG beat error with a common-mode step | at most 10 % | 3.14 % (fast_hot) | 3.19 % |
-| phase margin, X loops, vbg replica loop and reference loop | at least 45 deg | 48.1 deg (fast_hot) | 47.9 deg |
+| -3 dB bandwidth into 10 pF | at least 1 kHz | 26.2 kHz (fast_hot) | 26.6 kHz |
+| input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 35.2 uVrms (fast_hot) | 35.5 uVrms |
+| CMRR at 50 Hz, 1 V common mode at the electrodes, residual 0, worst of 30 samples at tt | at least 55 dB | 83.1 dB (sample 2) | 80.2 dB |
+| THD, 15 mV peak on 10 mV residual | at most -40 dB | -63.4 dB (fast_hot) | -63.6 dB |
+| slew rate, rising and falling | at least 20 V/ms | 29.4 V/ms (fast_hot) | 30.0 V/ms |
+| power at rest, tt | at most 3 uW | 2.19 uW | 2.18 uW |
+| offset, mean and three sigma (stretch) | within 10 mV | -6.9 mV to 7.5 mV | -6.7 mV to 6.9 mV |
+| ECG record error, four beats, tt | at most 10 % | 2.31 % | 2.32 % |
+| ECG beat error with a common-mode step | at most 10 % | 3.12 % (fast_hot) | 3.14 % |
+| phase margin, X loops, vbg replica loop and reference loop | at least 45 deg | 48.6 deg (fast_hot) | 48.1 deg |
 | start-up settling, 10 us and 10 ms ramps | at most 1000 us | 339 us (slow_cold) | 339 us |
-| model bandwidth error | at most 15 % | 4.5 % (tt) | not built |
+| model bandwidth error | at most 15 % | 4.7 % (tt) | 4.5 % |
 
 The project's own rows, in the same runs:
 
-| row | figure | limit | cadd16e | 13029de |
+| row | figure | limit | ecdbcf6 | cadd16e |
 |---|---|---|---|---|
-| model_gain | the model's gain at 100 Hz | 19.5 dB to 20.5 dB | 20.15 dB to 20.17 dB | not built |
+| cmrr_hot_low | CMRR as above, 30 samples at fast_hot on +-0.325 V | at least 55 dB | 64.2 dB (sample 23) | not a row |
+| model_gain | the model's gain at 100 Hz | 19.5 dB to 20.5 dB | 20.15 dB to 20.17 dB | 20.15 dB to 20.17 dB |
 | thd_hot_low | THD at fast_hot on +-0.325 V | at most -40 dB | -52.0 dB | -52.0 dB |
-| function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 3.72 % | 3.77 % |
-| thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -53.7 dB (sample 14) | -48.8 dB |
+| function_hot_low | beat error at fast_hot on +-0.325 V | at most 10 % | 3.12 % | 3.72 % |
+| thd_hot_mismatch | THD on 30 samples at tt, 70 C | at most -40 dB | -50.3 dB (sample 23) | -53.7 dB |
 | stability_cold_high | phase margin at slow_cold on +-0.4 V | at least 45 deg | 63.8 deg | 63.8 deg |
-| ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 4.16 (fast_hot) | 3.69 |
-| ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.31 (fast_hot, sample 26) | 2.955, missed |
+| ccii_class_ab | peak drive over rest current of the X inverter | at least 3 | 4.22 (fast_hot) | 4.16 |
+| ccii_class_ab_mismatch | the same on 30 samples at tt and fast_hot | at least 3 | 3.38 (fast_hot, sample 26) | 3.31 |
 | ccii_zos | Z offset current on 30 samples at tt and fast_hot | within 15 nA | -4.62 nA | -4.62 nA |
 | bias_copy | worst bias copy error | within 15 % | -6.7 % (fast_hot) | -6.7 % |
 | vbg_tracking | d(vbg)/d(cm) at fast_hot on +-0.325 V | 0.95 to 1.05 | 0.973 | 0.973 |
 
-The CCII rows come from the block bench, which simulates the CCII's own cell file. The four
-planted faults of busnel.toml were caught in the same run: the Miller capacitor shorted
-(stability), its nulling resistor wired to z (slew_rise), and the Z inverter at half the X
-inverter's width, which fails both the transistors' gain and the model's gain (14.5 dB on each).
+The cmrr bench drives 1 V at 50 Hz between the electrodes' body nodes and then on both, through
+the shared fixture, and takes the ratio of the differential output's two responses. Over the
+same 30 samples with the core extracted, the worst is 74.3 dB at ff, +-0.35 V and 70 C, and
+70.3 dB at tt, +-0.325 V and 70 C (`signoff sim` at ecdbcf6). The CCII rows come from the block
+bench, which simulates the CCII's own cell file. The four planted faults of busnel.toml were
+caught by `signoff run --only faults` at ecdbcf6: the Miller capacitor shorted (stability), its
+nulling resistor wired to z (slew_rise), and the Z inverter at half the X inverter's width, which
+fails both the transistors' gain and the model's gain (14.4 dB on each).
 
-`signoff run signoff/core.toml` judges the drawn core alone and passes: zero DRC errors, an LVS
-match, 77902 um2 and 5.44 pF of extracted wiring capacitance over all nets, a bandwidth of 26.6
-kHz at fast_hot, and the project's own rule measurements (layout/rules.py): 8.6 um at most from
-N+ to a substrate tie (LU.b, 20 um), and no wide line on Metal1 to Metal5 or TopMetal2 with a
-neighbour inside its search window. doc/layout.rst describes the floorplan.
+`signoff run signoff/core.toml` at ecdbcf6 judges the drawn core alone and passes: zero DRC
+errors, an LVS match, 77638 um2 and 5.43 pF of extracted wiring capacitance over all nets, a
+bandwidth of 26.2 kHz at fast_hot, and the project's own rule measurements (layout/rules.py):
+8.6 um at most from N+ to a substrate tie (LU.b, 20 um), and no wide line on Metal1 to Metal5 or
+TopMetal2 with a neighbour inside its search window. doc/layout.rst describes the floorplan.
 
 Outside CI, `make thd-mismatch` runs THD on 30 samples at slow_cold and fast_hot. Its last run,
 at 13029de with the 1 pF coupling capacitor, gave -50.1 dB at worst (slow_cold, sample 15) and
