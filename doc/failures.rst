@@ -565,7 +565,7 @@ less area, so that the offset does not grow. Worst of 30 samples at the crossing
    * - NMOS sizes
      - CMRR
      - offset, three sigma at tt
-     - margin of the sinks xn7, xn8
+     - margin of the sinks xn7, xn8 at the crossing, nominal
    * - before: xn1, xn2 3.5/28, xn7, xn8 2.8/28, xn3 to xn6 4/16
      - 51.0 dB
      - -8.0 mV to 9.1 mV
@@ -596,3 +596,13 @@ Lowering d3 and d4 also lowers the V_DS of the sinks, whose drains they are, so 
 stop at w/l 0.31, where the sinks keep a little more margin than before. Raising vbg through the
 replica's density was not taken, because it raises cs at every corner and the tail keeps only
 15.6 mV at slow_cold at the top of the common-mode range (``block_bias``).
+
+Common-mode range sweep at fast_hot
+-----------------------------------
+
+After the OTA's NMOS mirrors were resized, the operating point of one step of the cm_range
+integrator bench at fast_hot (-264 mV of common mode) no longer converged. Gmin and source
+stepping and the transient fallback all failed there, and more steps, more iterations, a longer
+ramp, a looser reltol and a larger gmin did not help, while -263.5 mV converged. Each step starts
+its operating point from nothing. No fix is in the bench yet, so the datasheet gives no
+common-mode range or residual range at fast_hot. No row judges this bench.
