@@ -49,7 +49,8 @@ Pins
    * - inp, inn
      - input
      - electrode inputs, through off-chip 100 nF coupling with 20 MOhm returns
-     - rest level set by the returns, within +-5 mV of ground (residual up to 10 mV differential)
+     - rest level set by the returns, less the input wells' leakage through them, which pulls both
+       pins negative at 70 C
    * - outp, outn
      - output
      - follower outputs, differential output outp - outn
@@ -184,14 +185,14 @@ electrode model and the coupling above.
      - dB
      - extracted
    * - slew rate, rising
-     - -25 mV to +25 mV at the pins
+     - differential output, 10 % to 90 %, -25 mV to +25 mV at the pins
      - 29.4
      - 46.1
      - 51.3
      - V/ms
      - extracted
    * - slew rate, falling
-     - +25 mV to -25 mV at the pins
+     - differential output, 10 % to 90 %, +25 mV to -25 mV at the pins
      - 29.5
      - 46.1
      - 51.4
@@ -219,14 +220,14 @@ electrode model and the coupling above.
      - %
      - extracted
    * - ECG beat error
-     - one beat with a common-mode step
+     - one beat, 20 mV common-mode step, 50 mV of 50 Hz, 10 mV residual
      - 2.43
      - 2.59
      - 3.12
      - %
      - extracted
    * - ECG beat error, +-0.325 V
-     - fast_hot
+     - fast_hot; one beat, 20 mV common-mode step, 50 mV of 50 Hz, 10 mV residual
      -
      -
      - 3.12
@@ -255,6 +256,7 @@ electrode model and the coupling above.
      - extracted
 
 The rms errors of the ECG rows are taken against ten times the differential input at the pins.
+Each output alone is slower on its falling edge, which the follower's sink sets.
 The offset is a stretch row of the specification and gates nothing.
 
 The CCII's own rows, from its block bench on the cell (schematic) in the same run:

@@ -49,7 +49,7 @@ figures beside the transistors', and what an integrator needs beyond these rows.
 | input-referred noise, 0.5 Hz to 150 Hz | at most 60 uVrms | 35.2 uVrms (fast_hot) | 35.5 uVrms |
 | CMRR at 50 Hz, 1 V common mode at the electrodes, residual 0, worst of 30 samples at tt | at least 55 dB | 83.1 dB (sample 2) | 80.2 dB |
 | THD, 15 mV peak on 10 mV residual | at most -40 dB | -63.4 dB (fast_hot) | -63.6 dB |
-| slew rate, rising and falling | at least 20 V/ms | 29.4 V/ms (fast_hot) | 30.0 V/ms |
+| slew rate, rising and falling (differential output, 10 % to 90 %) | at least 20 V/ms | 29.4 V/ms (fast_hot) | 30.0 V/ms |
 | power at rest, tt | at most 3 uW | 2.19 uW | 2.18 uW |
 | offset, mean and three sigma (stretch) | within 10 mV | -6.9 mV to 7.5 mV | -6.7 mV to 6.9 mV |
 | ECG record error, four beats, tt | at most 10 % | 2.31 % | 2.32 % |
