@@ -174,8 +174,6 @@ and `signoff`, the project's sign-off command. `signoff run` judges every config
 signoff/ against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending.
-The list also names the high-pass stage and the right-leg drive, which the specification
-leaves to later work and which are not built yet.
 
 | command | does |
 |---|---|
